@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from amats.layout import primitives as prim
+from amats.layout import resistor
 from amats.layout.__main__ import main
 from amats.sizing import read_sizing
 from amats.topology import OTA_FC
@@ -33,8 +34,7 @@ def gates(cell):
 
 
 def diffusions(cell):
-    """The device's own diffusion first, then the dummies'."""
-    return sorted(region(cell, "diff").merged().each(), key=lambda polygon: -polygon.area())
+    return list(region(cell, "diff").merged().each())
 
 
 class Nets:
@@ -61,12 +61,12 @@ class Nets:
 
 
 def terminals(cell, polygon):
-    """(gate centres, source and drain centres) inside one diffusion polygon."""
+    """(gate centres, source and drain centres) inside one diffusion polygon, left to right."""
     inside = db.Region(polygon)
     channel = gates(cell) & inside
     pieces = inside - region(cell, "poly")
-    return [box.center() for box in map(db.Polygon.bbox, channel.each())], \
-           [box.center() for box in map(db.Polygon.bbox, pieces.each())]
+    return [sorted((box.center() for box in map(db.Polygon.bbox, found.each())), key=lambda point: point.x)
+            for found in (channel, pieces)]
 
 
 # ------------------------------------------------------------------------------
@@ -77,10 +77,8 @@ def terminals(cell, polygon):
 @pytest.mark.parametrize("nf", [1, 2, 5, 12])
 def test_finger_count(kind, nf):
     layout, mos = draw(kind, nf=nf)
-    own, *dummies = diffusions(mos.cell)
-    assert gates(mos.cell).count() == nf + 2
-    assert (gates(mos.cell) & db.Region(own)).count() == nf
-    assert len(dummies) == 2
+    [diffusion] = diffusions(mos.cell)
+    assert (gates(mos.cell) & db.Region(diffusion)).count() == nf + 2
 
 
 @pytest.mark.parametrize("finger_w, length", [(420, 150), (6000, 4000), (1330, 350)])
@@ -110,19 +108,24 @@ def test_off_grid_size_fails():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("nf", [1, 2, 3])
 @pytest.mark.parametrize("source_on_rail", [False, True])
-def test_end_dummies_on_rail(kind, source_on_rail):
-    layout, mos = draw(kind, nf=3, source_on_rail=source_on_rail)
+def test_end_dummies_share_diffusion(kind, nf, source_on_rail):
+    layout, mos = draw(kind, length=150, nf=nf, source_on_rail=source_on_rail)
     nets = Nets(mos.cell)
-    rail = nets.at("met1", mos.rail.center())
-    own, *dummies = diffusions(mos.cell)
-    left, right = sorted(dummies, key=lambda polygon: polygon.bbox().left)
-    assert right.bbox().left > own.bbox().right and left.bbox().right < own.bbox().left
-    for dummy in dummies:
-        channel, pieces = terminals(mos.cell, dummy)
-        assert len(channel) == 1 and len(pieces) == 2
-        assert nets.at("poly", channel[0]) == rail
-        assert all(nets.at("sd", point) == rail for point in pieces)
+    [diffusion] = diffusions(mos.cell)
+    channel, pieces = terminals(mos.cell, diffusion)
+    assert len(channel) == nf + 2 and len(pieces) == nf + 3
+    assert {b.x - a.x for a, b in zip(channel, channel[1:])} == {mos.length + prim.SD_INNER}
+
+    # each dummy: gate and outer piece on the net of the piece inside it
+    source = nets.at("met1", mos.rail.center() if source_on_rail else mos.bars["source"].center())
+    drain = nets.at("met1", mos.bars["drain"].center())
+    for gate, outer, inner in ((channel[0], pieces[0], pieces[1]), (channel[-1], pieces[-1], pieces[-2])):
+        assert nets.at("poly", gate) == nets.at("sd", outer) == nets.at("sd", inner)
+    assert nets.at("sd", pieces[0]) == source
+    assert nets.at("sd", pieces[-1]) == (drain if nf % 2 else source)
+    assert (nets.at("poly", channel[0]) == nets.at("met1", mos.rail.center())) == source_on_rail
 
 
 @pytest.mark.parametrize("source_on_rail", [False, True])
@@ -130,15 +133,14 @@ def test_terminal_bars(source_on_rail):
     layout, mos = draw("nfet_01v8", nf=4, source_on_rail=source_on_rail)
     nets = Nets(mos.cell)
     rail = nets.at("met1", mos.rail.center())
-    own = diffusions(mos.cell)[0]
-    channel, pieces = terminals(mos.cell, own)
-    pieces.sort(key=lambda point: point.x)
+    [diffusion] = diffusions(mos.cell)
+    channel, pieces = terminals(mos.cell, diffusion)
     gate = nets.at("met1", mos.bars["gate"].center())
     drain = nets.at("met1", mos.bars["drain"].center())
     source = rail if source_on_rail else nets.at("met1", mos.bars["source"].center())
     assert len({rail, gate, drain, source}) == 3 + (not source_on_rail)
-    assert all(nets.at("poly", point) == gate for point in channel)
-    assert [nets.at("sd", point) for point in pieces] == [source, drain, source, drain, source]
+    assert all(nets.at("poly", point) == gate for point in channel[1:-1])
+    assert [nets.at("sd", point) for point in pieces] == [source, source, drain, source, drain, source, source]
     assert (mos.bars["source"] is None) == source_on_rail
 
 
@@ -182,6 +184,116 @@ def test_tap_strip(polarity, implant):
         assert (tap.sized(prim.NWELL_DIFF) - region(cell, "nwell")).is_empty()
     else:
         assert region(cell, "nwell").is_empty()
+
+
+# ------------------------------------------------------------------------------
+# Poly resistor
+# ------------------------------------------------------------------------------
+
+RESISTOR_LAYERS = ("poly", "polyres", "rpm", "psdm", "npc", "licon", "li1", "mcon", "met1")
+
+
+def draw_resistor(width=350, length=20000, bodies=1):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, resistor.res_high_po(layout, "dut", width, length, bodies)
+
+
+def head_nets(cell):
+    """Net of every head, poly cut at the poly.res marker; {head box: cluster id}."""
+    layout = cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*prim.LAYERS[name]), name)
+              for name in ("poly", "polyres", "licon", "li1", "mcon", "met1")}
+    heads = layers["poly"] - layers["polyres"]
+    l2n.register(heads, "heads")
+    chain = [heads, layers["licon"], layers["li1"], layers["mcon"], layers["met1"]]
+    for layer in chain:
+        l2n.connect(layer)
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+    found = (region(cell, "poly") - region(cell, "polyres")).merged()
+    return {polygon.bbox(): l2n.probe_net(heads, polygon.bbox().center()).cluster_id for polygon in found.each()}
+
+
+@pytest.mark.parametrize("width", sorted(resistor.WIDTHS))
+def test_resistor_layers_and_grid(width):
+    layout, res = draw_resistor(width, 3000)
+    assert res.model == f"sky130_fd_pr__res_high_po_{resistor.WIDTHS[width]}"
+    for name in RESISTOR_LAYERS:
+        assert not region(res.cell, name).is_empty(), name
+    for index in layout.layer_indexes():
+        for shape in res.cell.shapes(index).each():
+            box = shape.bbox()
+            assert all(value % prim.GRID == 0 for value in (box.left, box.bottom, box.right, box.top)), shape
+
+
+@pytest.mark.parametrize("width, bodies", [(350, 1), (350, 3), (690, 2), (5730, 1)])
+def test_resistor_bodies(width, bodies):
+    layout, res = draw_resistor(width, 4000, bodies)
+    markers = [polygon.bbox() for polygon in region(res.cell, "polyres").each()]
+    assert len(markers) == bodies
+    assert all((box.width(), box.height()) == (width, 4000) for box in markers)
+    poly = region(res.cell, "poly")
+    assert poly.merged().count() == bodies
+    assert (poly.sized(resistor.RPM_POLY) - region(res.cell, "rpm")).is_empty()
+    assert (poly.sized(resistor.PSDM_POLY) - region(res.cell, "psdm")).is_empty()
+    assert (poly.sized(resistor.NPC_POLY) - region(res.cell, "npc")).is_empty()
+    assert region(res.cell, "rpm").bbox().width() >= resistor.RPM_MIN
+    assert res.outline == region(res.cell, "rpm").bbox() and res.outline.left == res.outline.bottom == 0
+
+
+@pytest.mark.parametrize("width", sorted(resistor.WIDTHS))
+def test_resistor_contacts_in_heads(width):
+    layout, res = draw_resistor(width, 2000, 2)
+    licon = region(res.cell, "licon")
+    heads = region(res.cell, "poly") - region(res.cell, "polyres")
+    assert (licon - heads).is_empty()
+    assert all(sorted((box.width(), box.height())) == [resistor.HEAD_LICON_W, resistor.HEAD_LICON]
+               for box in map(db.Polygon.bbox, licon.each()))
+    assert (region(res.cell, "mcon") - region(res.cell, "li1")).is_empty()
+    assert (region(res.cell, "mcon") - region(res.cell, "met1")).is_empty()
+    assert licon.count() % 4 == 0 and licon.count() >= 4
+
+
+@pytest.mark.parametrize("bodies", [1, 2, 3, 4])
+def test_resistor_in_series(bodies):
+    layout, res = draw_resistor(350, 5000, bodies)
+    nets = head_nets(res.cell)
+    met1 = region(res.cell, "met1")
+    first, last = ([net for box, net in nets.items() if not (db.Region(box) & db.Region(end) & met1).is_empty()]
+                   for end in res.ends)
+    assert len(first) == len(last) == 1
+
+    # walk from the first end through every body to the last
+    ends = {}
+    for box, net in nets.items():
+        ends.setdefault(box.left, []).append(net)
+    unused = list(ends.values())
+    assert len(unused) == bodies and all(len(pair) == 2 for pair in unused)
+    at = first[0]
+    while unused:
+        pair = next((pair for pair in unused if at in pair), None)
+        assert pair is not None, f"the string stops after {bodies - len(unused)} bodies"
+        unused.remove(pair)
+        at = pair[1] if pair[0] == at else pair[0]
+    assert at == last[0] != first[0]
+    assert (res.ends[1].center().y > res.ends[0].center().y) == (bodies % 2 == 1)
+
+
+@pytest.mark.parametrize("width, length, bodies", [
+    (345, 20000, 1), (355, 20000, 1), (347, 20000, 1), (300, 20000, 1),
+    (350, 505, 1), (350, 20002, 1), (350, 20000, 0), (350, 20000, 1.5), (350, 20000, "2"),
+])
+def test_resistor_bad_size_fails(width, length, bodies):
+    with pytest.raises(ValueError):
+        draw_resistor(width, length, bodies)
+
+
+def test_resistor_shortest():
+    layout, res = draw_resistor(5730, resistor.MIN_LENGTH)
+    assert res.length == 510
 
 
 # ------------------------------------------------------------------------------

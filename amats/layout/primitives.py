@@ -16,11 +16,13 @@ LAYERS = {
     "diff":       (65, 20),
     "tap":        (65, 44),
     "poly":       (66, 20),
+    "polyres":    (66, 13),
     "licon":      (66, 44),
     "npc":        (95, 20),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
     "lvtn":       (125, 44),
+    "rpm":        (86, 20),
     "li1":        (67, 20),
     "mcon":       (67, 44),
     "met1":       (68, 20),
@@ -59,7 +61,6 @@ M1_VIA_END      = 85
 M2_VIA          = 55
 M2_VIA_END      = 85
 M2_SPACE        = 140
-DIFF_SPACE      = 270
 POLY_ENDCAP     = 130
 IMPLANT_DIFF    = 125
 NWELL_DIFF      = 180
@@ -73,7 +74,6 @@ STUB            = VIA + 2 * M2_VIA                    # width of a met2 stub
 VIA_REACH       = VIA // 2 + M1_VIA_END               # via centre to the end of its bar
 MARGIN          = 400                                 # half the gap between two devices
 OVERLAP         = 100                                 # met1 reaching into the rail
-SOURCE_REACH    = 150                                 # source bar beyond the diffusion
 
 # ------------------------------------------------------------------------------
 # Vertical plan of a device, diffusion from y = 0 to y = finger width
@@ -156,12 +156,14 @@ class Mos:
     nf: int
 
 
-def _sd_column(canvas, x, finger_w):
-    """Contacts of a source or drain column with licon starting at x: (low, high) y of its mcons."""
+def _sd_column(canvas, x, finger_w, metal=True):
+    """Contacts of a column with licon starting at x: (low, high) y of its mcons, or of its top licon if bare."""
     rows = cuts(0, finger_w, LICON, LICON_SPACE, LICON_DIFF)
     for y in rows:
         canvas.rect("licon", x, y, x + LICON, y + LICON)
     canvas.rect("li1", x, rows[0] - LI_END, x + LICON, rows[-1] + LICON + LI_END)
+    if not metal:
+        return rows[-1], rows[-1] + LICON
 
     # mcons stay over the licons, so the met1 column ends inside the diffusion
     mcons = cuts(rows[0], rows[-1] + LICON, MCON, MCON_SPACE, 0)
@@ -174,72 +176,72 @@ def _column_met1(canvas, x, y0, y1):
     canvas.rect("met1", x - M1_MCON, y0, x + LICON + M1_MCON, y1)
 
 
-def _dummy(canvas, x0, finger_w, length):
-    """A one-finger device on its own diffusion from x0, gate, source and drain tied to the rail."""
-    x1 = x0 + 2 * SD_END + length
-    canvas.rect("diff", x0, 0, x1, finger_w)
-    gate0, gate1 = x0 + SD_END, x0 + SD_END + length
-    centre = snap((gate0 + gate1) / 2)
+def _end_dummy(canvas, gate, length, outer, inner, finger_w):
+    """An end dummy with its gate and outer column on the net of the inner column, all on li.
 
-    # poly finger and contact head on the rail side
+    The gate follows its source and drain rather than the rail, because LVS
+    drops a dummy only when gate, source and drain share one net.
+    """
+    low, high = _sd_column(canvas, outer, finger_w, metal=False)
+    canvas.rect("li1", min(outer, inner), low, max(outer, inner) + LICON, high)
+
+    # poly head below the diffusion
+    centre = snap(gate + length / 2)
+    half = LICON // 2
     contact_top = -PC_DIFF
     contact_bot = contact_top - LICON
-    half = LICON // 2
-    head0, head1 = min(gate0, centre - half - LICON_POLY), max(gate1, centre + half + LICON_POLY)
-    canvas.rect("poly", gate0, contact_top + LICON_POLY_END, gate1, finger_w + POLY_ENDCAP)
+    head0, head1 = min(gate, centre - half - LICON_POLY), max(gate + length, centre + half + LICON_POLY)
+    canvas.rect("poly", gate, contact_top + LICON_POLY_END, gate + length, finger_w + POLY_ENDCAP)
     canvas.rect("poly", head0, contact_bot - LICON_POLY_END, head1, contact_top + LICON_POLY_END)
     canvas.rect("licon", centre - half, contact_bot, centre + half, contact_top)
     canvas.rect("npc", centre - half - NPC_LICON, contact_bot - NPC_LICON,
                 centre + half + NPC_LICON, contact_top + NPC_LICON)
 
-    # both columns and the head on one li, both columns down to the rail
-    left, right = x0 + LICON_DIFF, x1 - LICON_DIFF - LICON
-    for x in (left, right):
-        _, top = _sd_column(canvas, x, finger_w)
-        canvas.rect("li1", x, contact_bot, x + LICON, snap(finger_w / 2))
-        _column_met1(canvas, x, RAIL_TOP - OVERLAP, top + M1_MCON_END)
-    canvas.rect("li1", left, contact_bot, right + LICON, contact_top)
-    return x1
+    # li from the head across and up into the outer column
+    canvas.rect("li1", min(outer, centre - half - LI_END), contact_bot,
+                max(outer + LICON, centre + half + LI_END), contact_top)
+    canvas.rect("li1", outer, contact_bot, outer + LICON, snap(finger_w / 2))
 
 
 def mosfet(layout, name, kind, finger_w, length, nf, source_on_rail):
-    """A device of nf fingers with an end dummy on each side; lengths in nm.
+    """A device of nf fingers between two end dummies on one diffusion; lengths in nm.
 
     Every source column meets the source bar below the diffusion, or the rail
     when source_on_rail; every drain column meets the drain bar above it, and
-    the gate bar lies above that on a poly strip joining all fingers.
+    the gate bar lies above that on a poly strip joining all fingers. Each
+    dummy's outer column shares the net of the column inside it, so the dummy
+    has gate, source and drain on one net.
     """
     polarity, low_vt = KINDS[kind]
     if nf < 1:
         raise ValueError(f"{name}: nf must be at least 1")
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
-    dummy_w = 2 * SD_END + length
-    device_w = nf * length + (nf - 1) * SD_INNER + 2 * SD_END
-    width = 2 * MARGIN + 2 * (dummy_w + DIFF_SPACE) + device_w
-    x0 = MARGIN + dummy_w + DIFF_SPACE
-    x1 = x0 + device_w
+    diff_w = (nf + 2) * length + (nf + 1) * SD_INNER + 2 * SD_END
+    width = 2 * MARGIN + diff_w
+    x0, x1 = MARGIN, MARGIN + diff_w
     top_of_diff = finger_w
-
-    # diffusions and dummies
-    _dummy(canvas, MARGIN, finger_w, length)
     canvas.rect("diff", x0, 0, x1, finger_w)
-    _dummy(canvas, x1 + DIFF_SPACE, finger_w, length)
 
-    # bars
+    # fingers from left to right: dummy, nf gates, dummy
+    fingers = [x0 + SD_END + n * (length + SD_INNER) for n in range(nf + 2)]
+    gates = fingers[1:-1]
+    columns = [finger + length + LICON_GATE for finger in fingers[:-1]]
+    outer = (x0 + LICON_DIFF, x1 - LICON_DIFF - LICON)
+
+    # bars, the source bar spanning the device's own columns only
     drain_bar = db.Box(MARGIN, top_of_diff + DRAIN_BAR_GAP, width - MARGIN, top_of_diff + DRAIN_BAR_GAP + BAR)
     gate_bar = db.Box(MARGIN, drain_bar.top + GATE_BAR_GAP, width - MARGIN, drain_bar.top + GATE_BAR_GAP + BAR)
     if source_on_rail:
         source_bar = None
         canvas.rect("met1", MARGIN, RAIL_TOP - OVERLAP, width - MARGIN, SOURCE_BAR_TOP)
     else:
-        source_bar = canvas.rect("met1", x0 - SOURCE_REACH, SOURCE_BAR_BOT, x1 + SOURCE_REACH, SOURCE_BAR_TOP)
+        source_bar = canvas.rect("met1", columns[0] - M1_MCON, SOURCE_BAR_BOT,
+                                 columns[-1] + LICON + M1_MCON, SOURCE_BAR_TOP)
     canvas.rect("met1", drain_bar.left, drain_bar.bottom, drain_bar.right, drain_bar.top)
     canvas.rect("met1", gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
 
     # source and drain columns, sources at even positions
-    gates = [x0 + SD_END + n * (length + SD_INNER) for n in range(nf)]
-    columns = [x0 + LICON_DIFF] + [gate + length + LICON_GATE for gate in gates]
     for n, x in enumerate(columns):
         low, high = _sd_column(canvas, x, finger_w)
         if n % 2 == 0:
@@ -247,6 +249,10 @@ def mosfet(layout, name, kind, finger_w, length, nf, source_on_rail):
             _column_met1(canvas, x, bottom, high + M1_MCON_END)
         else:
             _column_met1(canvas, x, low - M1_MCON_END, drain_bar.top)
+
+    # end dummies
+    _end_dummy(canvas, fingers[0], length, outer[0], columns[0], finger_w)
+    _end_dummy(canvas, fingers[-1], length, outer[1], columns[-1], finger_w)
 
     # gate fingers and the poly strip with its contacts
     contact_bot = gate_bar.center().y - LICON // 2
