@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from amats.sizing import read_sizing
-from amats.topology import OTA_FC, PINS
+from amats.topology import OTA_FC, PINS, RESISTORS
 
 
 def format_um(value):
@@ -19,6 +19,14 @@ def device_line(connection, size):
             f"W={format_um(size.finger_w)} L={format_um(size.l)} m={size.nf}")
 
 
+def resistor_lines(resistor, size):
+    # A resistor of several bodies is drawn as a series string, one line a body.
+    nodes = [resistor.plus] + [f"{resistor.plus}_{n}" for n in range(1, size.bodies)] + [resistor.minus]
+    names = [f"X{resistor.name}"] if size.bodies == 1 else [f"X{resistor.name}_{n}" for n in range(1, size.bodies + 1)]
+    return [f"{name} {nodes[n]} {nodes[n + 1]} {resistor.body} sky130_fd_pr__{resistor.kind} l={format_um(size.body_l)}"
+            for n, name in enumerate(names)]
+
+
 def ota_fc_netlist(sizes, source):
     lines = [
         "* ota_fc schematic netlist",
@@ -31,6 +39,8 @@ def ota_fc_netlist(sizes, source):
     ]
     for connection in OTA_FC:
         lines.append(device_line(connection, sizes[connection.name]))
+    for resistor in RESISTORS:
+        lines += resistor_lines(resistor, sizes[resistor.name])
     lines += [".ends ota_fc", ""]
     return "\n".join(lines)
 

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 
 from amats.files import read_toml
-from amats.topology import GRID, KINDS, MIN_W, OTA_FC
+from amats.topology import GRID, KINDS, MAX_L, MIN_W, OTA_FC, RESISTOR_KINDS, RESISTORS
 
 
 class SizingError(ValueError):
@@ -25,6 +25,22 @@ class Size:
         return self.w / self.nf
 
 
+@dataclass(frozen=True)
+class ResistorSize:
+    name: str
+    kind: str
+    l: float
+    bodies: int
+
+    @property
+    def w(self):
+        return RESISTOR_KINDS[self.kind]["w"]
+
+    @property
+    def body_l(self):
+        return self.l / self.bodies
+
+
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
@@ -42,8 +58,23 @@ def check_size(size):
         raise SizingError(f"{size.name}: finger width {size.finger_w:.3f} um is under {MIN_W} um")
     if size.l < KINDS[size.kind]["min_l"] - 1e-9:
         raise SizingError(f"{size.name}: L {size.l} um is under {KINDS[size.kind]['min_l']} um")
+    if size.l > MAX_L + 1e-9:
+        raise SizingError(f"{size.name}: L {size.l} um is over the models' {MAX_L} um")
     if not on_grid(size.finger_w) or not on_grid(size.l):
         raise SizingError(f"{size.name}: finger width or L is off the {GRID} um grid")
+
+
+def check_resistor(size):
+    if size.kind not in RESISTOR_KINDS:
+        raise SizingError(f"{size.name}: unknown resistor kind {size.kind!r}")
+    if not isinstance(size.l, (int, float)) or not math.isfinite(size.l):
+        raise SizingError(f"{size.name}: l is not a finite number")
+    if not isinstance(size.bodies, int) or size.bodies < 1:
+        raise SizingError(f"{size.name}: bodies must be a positive integer")
+    if size.body_l < RESISTOR_KINDS[size.kind]["min_l"] - 1e-9:
+        raise SizingError(f"{size.name}: a body of {size.body_l:.3f} um is under {RESISTOR_KINDS[size.kind]['min_l']} um")
+    if not on_grid(size.body_l):
+        raise SizingError(f"{size.name}: body length is off the {GRID} um grid")
 
 
 def read_sizing(path):
@@ -64,6 +95,18 @@ def read_sizing(path):
             raise SizingError(f"{path}: {device.name} is {size.kind}, the topology has {device.kind}")
         check_size(size)
         sizes[device.name] = size
+    for resistor in RESISTORS:
+        entry = table.get(resistor.name)
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: device {resistor.name} is missing")
+        try:
+            size = ResistorSize(resistor.name, entry["kind"], entry["l"], entry.get("bodies", 1))
+        except KeyError as error:
+            raise SizingError(f"{path}: {resistor.name} lacks {error}") from error
+        if size.kind != resistor.kind:
+            raise SizingError(f"{path}: {resistor.name} is {size.kind}, the topology has {resistor.kind}")
+        check_resistor(size)
+        sizes[resistor.name] = size
     extra = set(table) - set(sizes)
     if extra:
         raise SizingError(f"{path}: devices not in the topology: {sorted(extra)}")
