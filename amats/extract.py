@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from amats.spice import MODEL_FILE, SimulationError, model_library, run_ngspice
-from amats.topology import KINDS
+from amats.topology import KINDS, RESISTOR_KINDS
 
 # ------------------------------------------------------------------------------
 # Extraction conditions
@@ -28,6 +28,8 @@ VDS_SWEEP    = (0.6, 1.2, 0.1)
 VDS_FIT      = 0.9
 VOV_WINDOW   = (0.1, 0.3)
 VOV_LAMBDA   = 0.2
+RESISTOR_LENGTHS_UM = (5.0, 10.0, 20.0, 40.0)
+RESISTOR_V   = 0.5
 
 
 class FitError(RuntimeError):
@@ -238,11 +240,37 @@ def extract_kind(kind, library):
     return fits
 
 
+def resistor_deck(kind, library):
+    lines = [f"* body fit of sky130_fd_pr__{kind}", f".lib {library} {SECTION}", f".temp {TEMPERATURE}",
+             f"vtop top 0 {format_volts(RESISTOR_V)}"]
+    for index, length in enumerate(RESISTOR_LENGTHS_UM, start=1):
+        lines.append(f"vsense{index} top r{index} 0")
+        lines.append(f"x{index} r{index} 0 0 sky130_fd_pr__{kind} l={format_volts(length)}")
+    vectors = [f"i(vsense{index})" for index in range(1, len(RESISTOR_LENGTHS_UM) + 1)]
+    return "\n".join(lines), f"dc vtop {format_volts(RESISTOR_V)} {format_volts(RESISTOR_V)} 0.1", ["v(top)"] + vectors
+
+
+def extract_resistor(kind, library):
+    """(ohms per um, ohms of the heads) from a straight-line fit of R against l."""
+    netlist, analysis, vectors = resistor_deck(kind, library)
+    columns = run_sweep(netlist, analysis, vectors)
+    ohms = np.array([RESISTOR_V / columns[name][0] for name in vectors[1:]])
+    if not np.all(np.isfinite(ohms)) or np.any(ohms <= 0):
+        raise FitError(f"{kind}: non-positive resistance {ohms}")
+    slope, head = line_fit(np.array(RESISTOR_LENGTHS_UM), ohms, f"{kind} resistance")
+    if slope <= 0 or head <= 0:
+        raise FitError(f"{kind}: fitted {slope:.1f} Ohm/um and {head:.1f} Ohm of heads are not positive")
+    return slope, head
+
+
 def extract_all(library=None):
     library = library or model_library()
     with ThreadPoolExecutor(max_workers=len(BODY_BIAS_V)) as pool:
         jobs = {kind: pool.submit(extract_kind, kind, library) for kind in BODY_BIAS_V}
-        return {kind: job.result() for kind, job in jobs.items()}
+        resistors = {kind: pool.submit(extract_resistor, kind, library) for kind in RESISTOR_KINDS}
+        fits = {kind: job.result() for kind, job in jobs.items()}
+        fits.update({kind: job.result() for kind, job in resistors.items()})
+        return fits
 
 
 # ------------------------------------------------------------------------------
@@ -272,6 +300,17 @@ def constants_text(fits):
         "# body bias. PMOS voltages are magnitudes, so their VT values are positive.",
     ]
     for kind, kind_fits in fits.items():
+        if kind in RESISTOR_KINDS:
+            slope, head = kind_fits
+            lines += [
+                "",
+                f"# R = kohm_per_um * l + head_kohm, fitted at {format_volts(RESISTOR_V)} V on l of "
+                f"{', '.join(format_volts(length) for length in RESISTOR_LENGTHS_UM)} um.",
+                f"[{kind}]",
+                f"kohm_per_um = {slope / 1e3:.5f}",
+                f"head_kohm   = {head / 1e3:.4f}",
+            ]
+            continue
         zero_body = [kind_fits[length, 0.0] for length in LENGTHS_UM]
         lines += [
             "",

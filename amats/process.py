@@ -5,10 +5,12 @@ import math
 import re
 from dataclasses import dataclass
 
+from pathlib import Path
+
 import numpy as np
 
 from amats.files import read_toml
-from amats.topology import KINDS
+from amats.topology import KINDS, RESISTOR_KINDS
 
 MAX_L_UM = 4.0
 BODY_KEY = re.compile(r"^(vsb|vbs)_(\d+)(?:p(\d+))?$")
@@ -86,14 +88,33 @@ def device_constants(where, table, kind):
 # Lookup
 # ------------------------------------------------------------------------------
 
+def resistor_constants(where, table):
+    if not isinstance(table, dict):
+        raise ConstantsError(f"{where}: table is missing")
+    values = []
+    for key in ("kohm_per_um", "head_kohm"):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ConstantsError(f"{where}.{key} must be a positive finite number")
+        values.append(value * 1e3)
+    return tuple(values)
+
+
 class ProcessConstants:
     # Values are interpolated linearly in log(L). An L outside the fitted
     # lengths is refused, because the short-channel trend below the smallest
     # fitted L is too steep to extrapolate.
 
-    def __init__(self, devices, source):
+    def __init__(self, devices, source, resistors=None):
         self.devices = devices
         self.source = source
+        self.resistors = resistors or {}
+
+    def resistor(self, kind):
+        """(ohms per um of body, ohms of both heads) of a resistor kind."""
+        if kind not in self.resistors:
+            raise ConstantsError(f"{self.source}: no constants for resistor kind {kind!r}")
+        return self.resistors[kind]
 
     def device(self, kind):
         if kind not in self.devices:
@@ -133,4 +154,5 @@ def load_constants(path):
     devices = {}
     for kind in KINDS:
         devices[kind] = device_constants(f"{path}: [{kind}]", data.get(kind), kind)
-    return ProcessConstants(devices, path.as_posix())
+    resistors = {kind: resistor_constants(f"{path}: [{kind}]", data.get(kind)) for kind in RESISTOR_KINDS}
+    return ProcessConstants(devices, Path(path).as_posix(), resistors)

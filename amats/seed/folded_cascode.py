@@ -5,25 +5,41 @@
 # (Performance Analysis of new Swarm Intelligence based Algorithms in
 # optimizing the design of CMOS Folded Cascode OPAMP and Comparator Circuits,
 # Sec. 3, part II), with SKY130 square-law constants. Where the printed
-# equations are garbled, the reading used is:
+# equations are garbled or the block departs from the reference, the reading
+# used is:
 #   step 4  prints Kp for the NMOS devices M8 to M11; Kn is used.
-#   step 5  the self-biased cascode resistors are replaced by a MOS-only
-#           bias from IBIAS (MB1 to MB7), sized here.
+#   steps 3, 4 and 7 turn the output and input ranges into overdrives with
+#           no margin. The square-law overdrive misses the BSIM Vdsat by
+#           30 mV to 60 mV, so the vector gives each group's overdrive
+#           directly, and these steps predict the margin that the ranges
+#           leave on each device.
+#   step 5  the self-biased cascode resistors are replaced by diodes fed
+#           from the constant-gm core (MB0 to MB7), sized here.
 #   step 7  the square root is closed before VT1.
-#   step 8  is a lower bound on (W/L)4 and (W/L)5, so the larger of steps 3
-#           and 8 is kept. Read as an assignment it overwrites step 3.
+#   step 8  is a lower bound on (W/L)4 and (W/L)5, so the larger of the
+#           source overdrive's W/L and step 8 is kept.
+#
+# The constant-gm core is sized from the gm that step 6 needs. MR1 sits at
+# the length and current density of M1, so gm of MR1 is gm1 * Iref / I1,
+# and the strong-inversion relation gm = 2 (1 - 1/sqrt(K)) / RS gives RS.
+# In weak inversion the same core gives gm = ln(K) / RS, 39 % more at
+# K = 4, so the simulated bandwidth lies above the vector's ugb_mhz.
 import math
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 from amats.files import read_toml
-from amats.topology import GRID, MIN_W, OTA_FC
+from amats.topology import DEVICES, GRID, MAX_L, MIN_W
 
 NFET, PFET, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
+RESISTOR = "res_high_po_0p35"
 
 # Body bias of the devices whose source sits off their rail
 NFET_LIFTED = 0.3
 PLVT_LIFTED = 0.2
+
+I4_OVER_I3 = 1.2
 
 
 class SeedError(ValueError):
@@ -41,13 +57,15 @@ class Vector:
     cl_pf: float
     vdd: float
     vcm: float
-    iref_ua: float
-    margin_p_v: float
-    margin_n_v: float
-    l_input: float
-    l_source: float
-    l_cascode: float
     max_finger_um: float
+    lengths: dict
+    overdrive: dict
+    core: dict
+
+
+LENGTH_KEYS    = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "unit", "vcp", "vcn", "startup")
+OVERDRIVE_KEYS = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "unit", "vcp", "vcn")
+CORE_KEYS      = ("k", "units", "pair_ratio", "vbn_units", "vcn_units", "vbp_sinks", "vcp_sinks")
 
 
 @dataclass
@@ -69,15 +87,25 @@ class Device:
 
 
 @dataclass
+class ResistorSeed:
+    name: str
+    ohms: float
+    l: float
+    bodies: int = 1
+
+
+@dataclass
 class Seed:
     vector: Vector
     devices: dict
+    resistor: ResistorSeed
     nodes: dict
     gain: float
     r9: float
     r_ii: float
     idd: float
     power: float
+    iref: float
     notes: list = field(default_factory=list)
 
     @property
@@ -85,33 +113,59 @@ class Seed:
         return 20 * math.log10(self.gain)
 
 
+# ------------------------------------------------------------------------------
+# Vector file
+# ------------------------------------------------------------------------------
+
+def _numbers(path, table, keys, what, integer=False):
+    if not isinstance(table, dict):
+        raise SeedError(f"{path}: [{what}] is missing")
+    values = {}
+    for key in keys:
+        if key not in table:
+            raise SeedError(f"{path}: [{what}] lacks {key}")
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SeedError(f"{path}: [{what}] {key} must be a positive finite number")
+        if integer and not isinstance(value, int):
+            raise SeedError(f"{path}: [{what}] {key} must be a whole number")
+        values[key] = value
+    extra = set(table) - set(keys)
+    if extra:
+        raise SeedError(f"{path}: [{what}] has unknown keys {sorted(extra)}")
+    return values
+
+
 def read_vector(path):
     data = read_toml(path, SeedError, "vector")
-    try:
-        spec, lengths = data["vector"], data["lengths"]
-        vector = Vector(
-            sr_vus=spec["sr_vus"], ugb_mhz=spec["ugb_mhz"],
-            vic_min=spec["vic_min"], vic_max=spec["vic_max"],
-            vout_min=spec["vout_min"], vout_max=spec["vout_max"],
-            cl_pf=spec["cl_pf"], vdd=spec["vdd"], vcm=spec["vcm"],
-            iref_ua=spec["iref_ua"], margin_p_v=spec["margin_p_v"], margin_n_v=spec["margin_n_v"],
-            l_input=lengths["input"], l_source=lengths["source"], l_cascode=lengths["cascode"],
-            max_finger_um=spec["max_finger_um"],
-        )
-    except (KeyError, TypeError) as error:
-        raise SeedError(f"{path}: {error!r}") from error
-    for name, value in vars(vector).items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise SeedError(f"{path}: {name} must be a finite number, not negative")
-        if value == 0 and not name.startswith("margin"):
-            raise SeedError(f"{path}: {name} must be positive")
+    spec = _numbers(path, data.get("vector"), ("sr_vus", "ugb_mhz", "vic_min", "vic_max", "vout_min", "vout_max",
+                                               "cl_pf", "vdd", "vcm", "max_finger_um"), "vector")
+    vector = Vector(**spec,
+                    lengths=_numbers(path, data.get("lengths"), LENGTH_KEYS, "lengths"),
+                    overdrive=_numbers(path, data.get("overdrive"), OVERDRIVE_KEYS, "overdrive"),
+                    core=_numbers(path, data.get("core"), CORE_KEYS, "core", integer=True))
     if not vector.vout_min < vector.vout_max < vector.vdd:
         raise SeedError(f"{path}: the output range must lie inside the supply")
+    if not vector.vic_min < vector.vic_max < vector.vdd:
+        raise SeedError(f"{path}: the input range must lie inside the supply")
+    if vector.core["k"] < 2:
+        raise SeedError(f"{path}: [core] k must be 2 or more")
+    for key in ("vbn_units", "vcn_units"):
+        if vector.core[key] > 4 * vector.core["units"]:
+            raise SeedError(f"{path}: [core] {key} is over four times the core mirror")
     return vector
 
 
+# ------------------------------------------------------------------------------
+# Square law and fingers
+# ------------------------------------------------------------------------------
+
 def square_law_vov(current, kp, wl):
     return math.sqrt(2 * current / (kp * wl))
+
+
+def wl_of(current, kp, vov):
+    return 2 * current / (kp * vov ** 2)
 
 
 def gm_of(current, kp, wl):
@@ -128,159 +182,230 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def fingers(device, max_finger, notes):
-    """Split W into equal fingers no wider than max_finger."""
+def whole_ratio(name, value, limit=12):
+    ratio = Fraction(value).limit_denominator(limit)
+    if abs(float(ratio) - value) > 1e-6 * value:
+        raise SeedError(f"{name}: current ratio {value:.6g} is not a ratio of whole numbers up to {limit}")
+    return ratio.numerator, ratio.denominator
+
+
+def lengthen(device, notes):
+    """Hold W at the minimum and raise L to keep W/L for a device too narrow for a model."""
+    if device.wl * device.l >= MIN_W:
+        return
+    device.l = snap(MIN_W / device.wl)
+    if device.l > MAX_L:
+        raise SeedError(f"{device.name}: W/L {device.wl:.4f} needs L of {device.l} um, over the models' {MAX_L} um")
+    notes.append(f"{device.name}: W held at {MIN_W} um, L raised to {device.l} um to keep W/L")
+
+
+def group_fingers(devices, counts, max_finger, notes):
+    """Give devices of one group equal fingers; counts are their whole-number current ratios.
+
+    The first device sets the finger width. Every count is multiplied by the
+    smallest whole number that keeps that finger at or under max_finger.
+    """
+    lead = devices[0]
+    lengthen(lead, notes)
+    for device in devices[1:]:
+        device.l = lead.l
+    width = lead.wl * lead.l
+    scale = max(1, math.ceil(width / (counts[0] * max_finger) - 1e-9))
+    finger = snap(width / (counts[0] * scale))
+    if finger < MIN_W - 1e-9:
+        scale = max(1, math.floor(width / (counts[0] * MIN_W)))
+        finger = max(MIN_W, snap(width / (counts[0] * scale)))
+    for device, count in zip(devices, counts):
+        device.nf = count * scale
+        device.w = round(finger * device.nf, 6)
+
+
+def single_fingers(device, max_finger, notes):
+    lengthen(device, notes)
     width = device.wl * device.l
-    if width < MIN_W:
-        # Too narrow for a model: keep W/L and lengthen the device instead.
-        device.l = snap(MIN_W / device.wl)
-        notes.append(f"{device.name}: W held at {MIN_W} um, L raised to {device.l} um to keep W/L")
-        width = MIN_W
-    count = max(1, math.ceil(width / max_finger - 1e-9))
-    device.nf, device.w = count, snap(width / count) * count
+    device.nf = max(1, math.ceil(width / max_finger - 1e-9))
+    device.w = round(max(MIN_W, snap(width / device.nf)) * device.nf, 6)
 
 
 # ------------------------------------------------------------------------------
-# Steps 1 to 10
+# Steps 1 to 10 and the core
 # ------------------------------------------------------------------------------
 
 def seed(vector, constants):
-    kp, vt = constants.kp, constants.vt
-    lam = constants.lam
-    v = vector
+    kp, vt, lam = constants.kp, constants.vt, constants.lam
+    v, lengths, vov, core = vector, vector.lengths, vector.overdrive, vector.core
     cl = v.cl_pf * 1e-12
-    iref = v.iref_ua * 1e-6
     notes = []
 
     # 1. slew rate
     i3 = v.sr_vus * 1e6 * cl
 
     # 2. bias currents in the output cascodes
-    i4 = i5 = 1.2 * i3
+    i4 = i5 = I4_OVER_I3 * i3
     i7 = i5 - i3 / 2
 
-    # 3. maximum output voltage, shared equally by M5 and M7
-    vsd5 = vsd7 = (v.vdd - v.vout_max) / 2
-    wl5_step3 = 2 * i5 / (kp(PFET, v.l_source) * vsd5 ** 2)
-    wl7 = 2 * i7 / (kp(PLVT, v.l_cascode) * vsd7 ** 2)
-
-    # 4. minimum output voltage, shared equally by M9 and M11 (Kn for NMOS)
-    vds9 = vds11 = v.vout_min / 2
-    wl11 = 2 * i7 / (kp(NFET, v.l_source) * vds11 ** 2)
-    wl9 = 2 * i7 / (kp(NFET, v.l_cascode) * vds9 ** 2)
-
-    # 6. unity-gain bandwidth
-    kn1 = kp(NFET, v.l_input)
+    # 6. unity-gain bandwidth; the pair runs near weak inversion, where
+    # square law asks too small a W/L for gm1, so W/L1 comes from the input
+    # overdrive and gm1 sizes the core
+    kn1 = kp(NFET, lengths["input"])
     gm1 = 2 * math.pi * v.ugb_mhz * 1e6 * cl
-    wl1 = gm1 ** 2 / (kn1 * i3)
+    wl1 = wl_of(i3 / 2, kn1, vov["input"])
+
+    # core: MR1 at M1's length and density, RS from the gm that MR1 needs
+    k = core["k"]
+    iref = i3 / 2 / core["pair_ratio"]
+    gm_core = gm1 / core["pair_ratio"]
+    rs = 2 * (1 - 1 / math.sqrt(k)) / gm_core
+    unit_current = iref / core["units"]
+    i_vbn = unit_current * core["vbn_units"]
+    i_vcn = unit_current * core["vcn_units"]
+    i_vbp = i_vbn * core["vbp_sinks"]
+    i_vcp = i_vbn * core["vcp_sinks"]
+    notes.append(f"core: gm of MR1 {gm_core * 1e6:.1f} uS, Iref {iref * 1e6:.2f} uA, "
+                 f"RS = 2 (1 - 1/sqrt({k})) / gm = {rs / 1e3:.2f} kOhm")
 
     # 7. minimum input common mode, square root closed before VT1
-    vt1 = vt(NFET, v.l_input, NFET_LIFTED)
+    vt1 = vt(NFET, lengths["input"], NFET_LIFTED)
     vds3 = v.vic_min - math.sqrt(i3 / (kn1 * wl1)) - vt1
     if vds3 <= 0:
         raise SeedError(f"step 7: VIC(min) = {v.vic_min} V leaves no headroom for M3 ({vds3:.3f} V)")
-    wl3 = 2 * i3 / (kp(NFET, v.l_source) * vds3 ** 2)
 
     # 8. maximum input common mode, a lower bound on (W/L)4 and (W/L)5
-    wl5_step8 = 2 * i4 / (kp(PFET, v.l_source) * (v.vdd - v.vic_max + vt1) ** 2)
-    wl5 = max(wl5_step3, wl5_step8)
-    if wl5_step8 > wl5_step3:
-        notes.append(f"step 8 binds (W/L)4,5: {wl5_step8:.2f} over step 3's {wl5_step3:.2f}")
+    wl5_source = wl_of(i5, kp(PFET, lengths["source"]), vov["source"])
+    wl5_step8 = 2 * i4 / (kp(PFET, lengths["source"]) * (v.vdd - v.vic_max + vt1) ** 2)
+    wl5 = max(wl5_source, wl5_step8)
+    if wl5_step8 > wl5_source:
+        notes.append(f"step 8 binds (W/L)4,5: {wl5_step8:.2f} over the source overdrive's {wl5_source:.2f}")
 
+    kpl = kp(PLVT, lengths["unit"])
+    wl_unit = wl_of(unit_current, kpl, vov["unit"])
+    wl3 = wl_of(i3, kp(NFET, lengths["tail"]), vov["tail"])
     devices = {
-        "M1": Device("M1", NFET, i3 / 2, wl1, v.l_input),
-        "M2": Device("M2", NFET, i3 / 2, wl1, v.l_input),
-        "M3": Device("M3", NFET, i3, wl3, v.l_source),
-        "M4": Device("M4", PFET, i4, wl5, v.l_source),
-        "M5": Device("M5", PFET, i5, wl5, v.l_source),
-        "M6": Device("M6", PLVT, i7, wl7, v.l_cascode),
-        "M7": Device("M7", PLVT, i7, wl7, v.l_cascode),
-        "M8": Device("M8", NFET, i7, wl9, v.l_cascode),
-        "M9": Device("M9", NFET, i7, wl9, v.l_cascode),
-        "M10": Device("M10", NFET, i7, wl11, v.l_source),
-        "M11": Device("M11", NFET, i7, wl11, v.l_source),
+        "M1":   Device("M1", NFET, i3 / 2, wl1, lengths["input"]),
+        "M2":   Device("M2", NFET, i3 / 2, wl1, lengths["input"]),
+        "M3":   Device("M3", NFET, i3, wl3, lengths["tail"]),
+        "M4":   Device("M4", PFET, i4, wl5, lengths["source"]),
+        "M5":   Device("M5", PFET, i5, wl5, lengths["source"]),
+        "M6":   Device("M6", PLVT, i7, wl_of(i7, kp(PLVT, lengths["pcascode"]), vov["pcascode"]), lengths["pcascode"]),
+        "M7":   Device("M7", PLVT, i7, wl_of(i7, kp(PLVT, lengths["pcascode"]), vov["pcascode"]), lengths["pcascode"]),
+        "M8":   Device("M8", NFET, i7, wl_of(i7, kp(NFET, lengths["ncascode"]), vov["ncascode"]), lengths["ncascode"]),
+        "M9":   Device("M9", NFET, i7, wl_of(i7, kp(NFET, lengths["ncascode"]), vov["ncascode"]), lengths["ncascode"]),
+        "M10":  Device("M10", NFET, i7, wl_of(i7, kp(NFET, lengths["mirror"]), vov["mirror"]), lengths["mirror"]),
+        "M11":  Device("M11", NFET, i7, wl_of(i7, kp(NFET, lengths["mirror"]), vov["mirror"]), lengths["mirror"]),
+        "MR1":  Device("MR1", NFET, iref, wl1 / core["pair_ratio"], lengths["input"]),
+        "MR2":  Device("MR2", NFET, iref, k * wl1 / core["pair_ratio"], lengths["input"]),
+        "MRP1": Device("MRP1", PLVT, iref, wl_unit * core["units"], lengths["unit"]),
+        "MRP2": Device("MRP2", PLVT, iref, wl_unit * core["units"], lengths["unit"]),
+        "MST1": Device("MST1", NFET, 0.0, MIN_W / lengths["input"], lengths["input"]),
+        "MST2": Device("MST2", PFET, 0.0, MIN_W / lengths["startup"], lengths["startup"]),
+        "MST3": Device("MST3", PFET, 0.0, MIN_W / lengths["startup"], lengths["startup"]),
+        "MST4": Device("MST4", NFET, 0.0, wl1 / core["pair_ratio"], lengths["input"]),
+        "MB0":  Device("MB0", PLVT, i_vbn, wl_unit * core["vbn_units"], lengths["unit"]),
+        "MB1":  Device("MB1", NFET, i_vbn, wl3 * i_vbn / i3, lengths["tail"]),
+        "MB2":  Device("MB2", NFET, i_vbp, wl3 * i_vbp / i3, lengths["tail"]),
+        "MB3":  Device("MB3", PFET, i_vbp, wl5 * i_vbp / i5, lengths["source"]),
+        "MB4":  Device("MB4", NFET, i_vcp, wl3 * i_vcp / i3, lengths["tail"]),
+        "MB5":  Device("MB5", PLVT, i_vcp, wl_of(i_vcp, kp(PLVT, lengths["vcp"]), vov["vcp"]), lengths["vcp"]),
+        "MB6":  Device("MB6", PLVT, i_vcn, wl_unit * core["vcn_units"], lengths["unit"]),
+        "MB7":  Device("MB7", NFET, i_vcn, wl_of(i_vcn, kp(NFET, lengths["vcn"]), vov["vcn"]), lengths["vcn"]),
     }
-
-    # 5. MOS-only bias from IBIAS in place of the self-biased resistors
-    # Mirrors copy the device they bias at equal L and current density.
-    # The cascode diodes add the bias margin and the body-effect shift of
-    # the lifted cascode to their overdrive, so the sources under the
-    # cascodes sit at Vdsat plus the margin.
-    vov5 = square_law_vov(i5, kp(PFET, v.l_source), wl5)
-    vov7 = square_law_vov(i7, kp(PLVT, v.l_cascode), wl7)
-    vov9 = square_law_vov(i7, kp(NFET, v.l_cascode), wl9)
-    vov11 = square_law_vov(i7, kp(NFET, v.l_source), wl11)
-    shift_p = vt(PLVT, v.l_cascode, PLVT_LIFTED) - vt(PLVT, v.l_cascode, 0.0)
-    shift_n = vt(NFET, v.l_cascode, NFET_LIFTED) - vt(NFET, v.l_cascode, 0.0)
-    vov_mb5 = vov7 + vov5 + v.margin_p_v + shift_p
-    vov_mb7 = vov9 + vov11 + v.margin_n_v + shift_n
-    devices.update({
-        "MB1": Device("MB1", NFET, iref, wl3 * iref / i3, v.l_source),
-        "MB2": Device("MB2", NFET, iref, wl3 * iref / i3, v.l_source),
-        "MB3": Device("MB3", PFET, iref, wl5 * iref / i5, v.l_source),
-        "MB4": Device("MB4", NFET, iref, wl3 * iref / i3, v.l_source),
-        "MB5": Device("MB5", PLVT, iref, 2 * iref / (kp(PLVT, v.l_cascode) * vov_mb5 ** 2), v.l_cascode),
-        "MB6": Device("MB6", PFET, iref, wl5 * iref / i5, v.l_source),
-        "MB7": Device("MB7", NFET, iref, 2 * iref / (kp(NFET, v.l_cascode) * vov_mb7 ** 2), v.l_cascode),
-    })
     for device in devices.values():
         finite(device.name, device.wl)
-        device.vdsat = square_law_vov(device.current, kp(device.kind, device.l), device.wl)
-        device.gm = gm_of(device.current, kp(device.kind, device.l), device.wl)
+        if device.current > 0:
+            device.vdsat = square_law_vov(device.current, kp(device.kind, device.l), device.wl)
+            device.gm = gm_of(device.current, kp(device.kind, device.l), device.wl)
 
-    # Node voltages of the buffer at VCM
-    vtn0 = vt(NFET, v.l_source, 0.0)
-    vtp0 = vt(PFET, v.l_source, 0.0)
-    vsg_mb5 = vt(PLVT, v.l_cascode, 0.0) + vov_mb5
-    vsg6 = vt(PLVT, v.l_cascode, PLVT_LIFTED) + vov7
-    vgs_mb7 = vt(NFET, v.l_cascode, 0.0) + vov_mb7
-    vgs8 = vt(NFET, v.l_cascode, NFET_LIFTED) + vov9
+    # 3, 4 and 7. margins that the ranges leave, at the output's and the inputs' limits
+    vsg_mb5 = vt(PLVT, lengths["vcp"], 0.0) + vov["vcp"]
+    vsg7 = vt(PLVT, lengths["pcascode"], PLVT_LIFTED) + devices["M7"].vdsat
+    vgs_mb7 = vt(NFET, lengths["vcn"], 0.0) + vov["vcn"]
+    vgs9 = vt(NFET, lengths["ncascode"], NFET_LIFTED) + devices["M9"].vdsat
+    vgs1 = vt1 + devices["M1"].vdsat
     nodes = {
-        "tail": v.vcm - vt1 - devices["M1"].vdsat,
-        "f1": v.vdd - (vsg_mb5 - vsg6),
-        "vbp": v.vdd - (vtp0 + devices["MB3"].vdsat),
+        "tail": v.vcm - vgs1,
+        "f1": v.vdd - (vsg_mb5 - vsg7),
+        "vbp": v.vdd - (vt(PFET, lengths["source"], 0.0) + devices["MB3"].vdsat),
         "vcp": v.vdd - vsg_mb5,
         "vcn": vgs_mb7,
-        "ibias": vtn0 + devices["MB1"].vdsat,
-        "mir": vtn0 + vov11,
-        "s8": vgs_mb7 - vgs8,
+        "vbn": vt(NFET, lengths["tail"], 0.0) + devices["MB1"].vdsat,
+        "vgn": vt(NFET, lengths["input"], 0.0) + devices["MR1"].vdsat,
+        "mir": vt(NFET, lengths["mirror"], 0.0) + devices["M10"].vdsat,
+        "s8": vgs_mb7 - vgs9,
         "out": v.vcm,
     }
     nodes["f2"], nodes["s9"] = nodes["f1"], nodes["s8"]
+    nodes["vgp"] = v.vdd - (vt(PLVT, lengths["unit"], 0.0) + devices["MRP2"].vdsat)
+    nodes["rs"] = iref * rs
     vds = {
-        "M1": nodes["f1"] - nodes["tail"], "M2": nodes["f2"] - nodes["tail"], "M3": nodes["tail"],
+        "M1": nodes["f1"] - nodes["tail"], "M2": nodes["f2"] - nodes["tail"],
+        "M3": v.vic_min - vgs1,
         "M4": v.vdd - nodes["f1"], "M5": v.vdd - nodes["f2"],
-        "M6": nodes["f1"] - nodes["mir"], "M7": nodes["f2"] - nodes["out"],
-        "M8": nodes["mir"] - nodes["s8"], "M9": nodes["out"] - nodes["s9"],
+        "M6": nodes["f1"] - nodes["mir"], "M7": nodes["f2"] - v.vout_max,
+        "M8": nodes["mir"] - nodes["s8"], "M9": v.vout_min - nodes["s9"],
         "M10": nodes["s8"], "M11": nodes["s9"],
-        "MB1": nodes["ibias"], "MB2": nodes["vbp"], "MB3": v.vdd - nodes["vbp"],
-        "MB4": nodes["vcp"], "MB5": v.vdd - nodes["vcp"],
+        "MR1": nodes["vgn"], "MR2": nodes["vgp"] - nodes["rs"],
+        "MRP1": v.vdd - nodes["vgn"], "MRP2": v.vdd - nodes["vgp"],
+        "MB0": v.vdd - nodes["vbn"], "MB1": nodes["vbn"], "MB2": nodes["vbp"],
+        "MB3": v.vdd - nodes["vbp"], "MB4": nodes["vcp"], "MB5": v.vdd - nodes["vcp"],
         "MB6": v.vdd - nodes["vcn"], "MB7": nodes["vcn"],
     }
     for name, value in vds.items():
         devices[name].vds = value
 
     # 9. differential voltage gain
-    rds = lambda name: 1 / (lam(devices[name].kind, devices[name].l) * devices[name].current)
-    gds = lambda name: 1 / rds(name)
+    def rds(name):
+        return 1 / (lam(devices[name].kind, devices[name].l) * devices[name].current)
+
     r9 = devices["M9"].gm * rds("M9") * rds("M11")
     upper = devices["M7"].gm * rds("M7") * parallel(rds("M2"), rds("M5"))
     r_ii = parallel(r9, upper)
-    k = r9 * (gds("M2") + gds("M4")) / (devices["M7"].gm * rds("M7"))
-    gain = (2 + k) / (2 + 2 * k) * devices["M1"].gm * r_ii
+    k9 = r9 * (1 / rds("M2") + 1 / rds("M4")) / (devices["M7"].gm * rds("M7"))
+    gain = (2 + k9) / (2 + 2 * k9) * devices["M1"].gm * r_ii
 
-    # 10. supply current and power; IBIAS comes from its own supply
-    idd = i4 + i5 + 3 * iref
+    # 10. supply current and power, the core and every bias leg counted
+    idd = i4 + i5 + 2 * iref + i_vbn + i_vbp + i_vcp + i_vcn
     power = v.vdd * idd
 
-    for device in devices.values():
-        fingers(device, v.max_finger_um, notes)
-    return Seed(vector, devices, nodes, gain, r9, r_ii, idd, power, notes)
+    # fingers: whole-number current ratios inside each group
+    max_finger = v.max_finger_um
+    pair = core["pair_ratio"]
+    group_fingers([devices[name] for name in ("M1", "M2", "MR1", "MR2", "MST4")], [pair, pair, 1, k, 1],
+                  max_finger, notes)
+    tail_ratio = whole_ratio("M3 over MB1", i3 / i_vbn, limit=1)[0]
+    group_fingers([devices[name] for name in ("M3", "MB1", "MB2", "MB4")],
+                  [tail_ratio, 1, core["vbp_sinks"], core["vcp_sinks"]], max_finger, notes)
+    source, sink = whole_ratio("M4 over MB3", i4 / i_vbp)
+    group_fingers([devices[name] for name in ("M4", "M5", "MB3")], [source, source, sink], max_finger, notes)
+    group_fingers([devices[name] for name in ("MRP1", "MRP2", "MB0", "MB6")],
+                  [core["units"], core["units"], core["vbn_units"], core["vcn_units"]], max_finger, notes)
+    for name in ("M6", "M7", "M8", "M9", "M10", "M11", "MB5", "MB7", "MST1", "MST2", "MST3"):
+        single_fingers(devices[name], max_finger, notes)
+    for pair_names in (("M6", "M7"), ("M8", "M9"), ("M10", "M11")):
+        first, second = (devices[name] for name in pair_names)
+        second.w, second.nf, second.l = first.w, first.nf, first.l
+
+    resistor = resistor_seed(rs, constants, notes)
+    return Seed(vector, devices, resistor, nodes, gain, r9, r_ii, idd, power, iref, notes)
+
+
+def resistor_seed(ohms, constants, notes):
+    per_um, head = constants.resistor(RESISTOR)
+    length = snap((ohms - head) / per_um)
+    bodies = max(1, math.ceil(length / MAX_BODY_UM))
+    length = snap(length / bodies) * bodies
+    if length <= 0:
+        raise SeedError(f"RS: {ohms / 1e3:.2f} kOhm is under the head resistance of {RESISTOR}")
+    notes.append(f"RS: {length:.3f} um of {RESISTOR} in {bodies} body, "
+                 f"{per_um / 1e3:.3f} kOhm/um plus {head / 1e3:.2f} kOhm of heads")
+    return ResistorSeed("RS", ohms, length, bodies)
+
+
+MAX_BODY_UM = 40.0
 
 
 def write_sizing(vector_path, constants_path, out_path):
     from amats.process import load_constants
-    result = seed(read_vector(vector_path), load_constants(constants_path))
+    result = seed(read_vector(vector_path), load_constants(Path(constants_path)))
     Path(out_path).write_text(sizing_text(result, Path(vector_path).as_posix(), Path(constants_path).as_posix()))
     return result
 
@@ -307,16 +432,26 @@ def sizing_text(result, vector_path, constants_path):
         f"r_ii_mohm = {result.r_ii / 1e6:.3f}",
         f"idd_ua    = {result.idd * 1e6:.2f}",
         f"power_uw  = {result.power * 1e6:.1f}",
+        f"iref_ua   = {result.iref * 1e6:.3f}",
+        f"rs_kohm   = {result.resistor.ohms / 1e3:.3f}",
         "",
     ]
     for name, value in result.nodes.items():
         lines.append(f"node_{name:<8s}= {value:.4f}")
     lines.append("")
-    order = [device.name for device in OTA_FC]
-    for name in order:
-        device = result.devices[name]
+    for entry in DEVICES:
+        if entry.name == result.resistor.name:
+            lines += [
+                f"[device.{entry.name}]",
+                f'kind   = "{RESISTOR}"',
+                f"l      = {result.resistor.l:.3f}",
+                f"bodies = {result.resistor.bodies}",
+                "",
+            ]
+            continue
+        device = result.devices[entry.name]
         lines += [
-            f"[device.{name}]",
+            f"[device.{entry.name}]",
             f'kind   = "{device.kind}"',
             f"w      = {device.w:.3f}",
             f"l      = {device.l:.3f}",
