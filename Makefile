@@ -2,43 +2,52 @@
 # Makefile               build, test and sign-off of ota_fc
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
+VENV   := build/venv
+AMATS  := $(VENV)/bin/amats
 SIZING := designs/ota_fc/sizing.toml
+TABLE  := build/signoff/ota_fc/spec/table.md
 
-.PHONY: build test ota deps netlist layout extract seed study clean
+.PHONY: build test ota deps schematic layout netlist extract seed study clean
 
-build: deps netlist layout
+build: deps schematic layout
 
-deps: build/.deps
+deps: $(VENV)/.installed
 
-build/.deps: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
-	mkdir -p build && touch $@
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
 
-netlist: deps
-	$(PYTHON) -m amats.cli netlist $(SIZING) cells/ota_fc.spice
+schematic: deps
+	$(AMATS) netlist $(SIZING) build/cells/ota_fc.spice
 
 layout: deps
-	$(PYTHON) -m amats.layout $(SIZING) build/gds/ota_fc.gds
+	$(AMATS) layout $(SIZING) build/gds/ota_fc.gds
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests
 	signoff run signoff/ota_fc.toml
 
+# The table is printed whatever the verdict, and the run's exit status is kept.
 ota: build
-	signoff run signoff/ota_fc.toml
+	status=0; signoff run signoff/ota_fc.toml || status=$$?; \
+	cat $(TABLE) || status=1; exit $$status
 
 # ------------------------------------------------------------------------------
 # Generators outside CI
 # ------------------------------------------------------------------------------
 
+netlist: deps
+	$(AMATS) netlist $(SIZING) cells/ota_fc.spice
+
 extract: deps
-	$(PYTHON) -m amats.cli extract data/sky130_square_law.toml
+	$(AMATS) extract data/sky130_square_law.toml
 
 seed: deps
-	$(PYTHON) -m amats.cli seed designs/ota_fc/vector.toml $(SIZING)
+	$(AMATS) seed designs/ota_fc/vector.toml $(SIZING)
+
+study: deps
+	$(AMATS) study review-cases
 
 clean:
 	rm -rf build
-
-study: deps
-	$(PYTHON) -m amats.study review-cases

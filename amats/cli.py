@@ -4,37 +4,82 @@
 import argparse
 import sys
 
+from amats.errors import AmatsError
 
-def main(argv=None):
+
+def netlist(args):
+    from amats.netlist import write_netlist
+    write_netlist(args.sizing, args.out)
+
+
+def extract(args):
+    from amats.extract import write_constants
+    write_constants(args.out)
+
+
+def seed(args):
+    from amats.seed.folded_cascode import write_sizing
+    result = write_sizing(args.vector, args.constants, args.out)
+    for note in result.notes:
+        print(f"seed: {note}")
+    print(f"seed: predicted gain {result.gain_db:.1f} dB, IDD {result.idd * 1e6:.1f} uA")
+
+
+def layout(args):
+    from amats.layout.ota_fc import write_layout
+    _, top = write_layout(args.sizing, args.gds)
+    box = top.dbbox()
+    print(f"wrote {args.gds}: {top.name} {box.width():.2f} x {box.height():.2f} um")
+
+
+def study(args):
+    from amats.study import review_cases
+    review_cases(args.netlist)
+
+
+def parser():
     parser = argparse.ArgumentParser(prog="amats")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="write the schematic netlist from a sizing")
-    netlist.add_argument("sizing")
-    netlist.add_argument("out")
+    command = commands.add_parser("netlist", help="write the schematic netlist from a sizing")
+    command.add_argument("sizing")
+    command.add_argument("out")
+    command.set_defaults(run=netlist)
 
-    extract = commands.add_parser("extract", help="fit square-law constants from ngspice sweeps")
-    extract.add_argument("out")
+    command = commands.add_parser("extract", help="fit square-law constants from ngspice sweeps")
+    command.add_argument("out")
+    command.set_defaults(run=extract)
 
-    seed = commands.add_parser("seed", help="seed sizing of ota_fc from a specification vector")
-    seed.add_argument("vector")
-    seed.add_argument("out")
-    seed.add_argument("--constants", default="data/sky130_square_law.toml")
+    command = commands.add_parser("seed", help="seed sizing of ota_fc from a specification vector")
+    command.add_argument("vector")
+    command.add_argument("out")
+    command.add_argument("--constants", default="data/sky130_square_law.toml")
+    command.set_defaults(run=seed)
 
-    args = parser.parse_args(argv)
+    command = commands.add_parser("layout", help="draw ota_fc from a sizing into a GDS file")
+    command.add_argument("sizing")
+    command.add_argument("gds")
+    command.set_defaults(run=layout)
 
-    if args.command == "netlist":
-        from amats.netlist import write_netlist
-        write_netlist(args.sizing, args.out)
-    elif args.command == "extract":
-        from amats.extract import write_constants
-        write_constants(args.out)
-    elif args.command == "seed":
-        from amats.seed.folded_cascode import write_sizing
-        result = write_sizing(args.vector, args.constants, args.out)
-        for note in result.notes:
-            print(f"seed: {note}")
-        print(f"seed: predicted gain {result.gain_db:.1f} dB, IDD {result.idd * 1e6:.1f} uA")
+    command = commands.add_parser("study", help="short simulation studies outside CI")
+    command.add_argument("study", choices=["review-cases"])
+    command.add_argument("--netlist", default="cells/ota_fc.spice")
+    command.set_defaults(run=study)
+
+    return parser
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except AmatsError as error:
+        print(f"amats: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"amats: {where}{error.strerror or error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from amats.errors import AmatsError
 from amats.spice import MODEL_FILE, SimulationError, model_library, run_ngspice
 from amats.topology import KINDS
 
@@ -30,7 +31,7 @@ VOV_WINDOW   = (0.1, 0.3)
 VOV_LAMBDA   = 0.2
 
 
-class FitError(RuntimeError):
+class FitError(AmatsError):
     pass
 
 

@@ -4,9 +4,11 @@
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
+from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import KINDS
 
@@ -14,7 +16,7 @@ MAX_L_UM = 4.0
 BODY_KEY = re.compile(r"^(vsb|vbs)_(\d+)(?:p(\d+))?$")
 
 
-class ConstantsError(ValueError):
+class ConstantsError(AmatsError):
     pass
 
 
@@ -133,4 +135,4 @@ def load_constants(path):
     devices = {}
     for kind in KINDS:
         devices[kind] = device_constants(f"{path}: [{kind}]", data.get(kind), kind)
-    return ProcessConstants(devices, path.as_posix())
+    return ProcessConstants(devices, Path(path).as_posix())

@@ -4,11 +4,12 @@
 import math
 from dataclasses import dataclass
 
+from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import GRID, KINDS, MIN_W, OTA_FC
 
 
-class SizingError(ValueError):
+class SizingError(AmatsError):
     pass
 
 
@@ -29,21 +30,21 @@ def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def check_size(size):
+def check_size(size, path):
     if size.kind not in KINDS:
-        raise SizingError(f"{size.name}: unknown device kind {size.kind!r}")
+        raise SizingError(f"{path}: {size.name}: unknown device kind {size.kind!r}")
     for key in ("w", "l"):
         value = getattr(size, key)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizingError(f"{size.name}: {key} is not a finite number")
+            raise SizingError(f"{path}: {size.name}: {key} is not a finite number")
     if not isinstance(size.nf, int) or size.nf < 1:
-        raise SizingError(f"{size.name}: nf must be a positive integer")
+        raise SizingError(f"{path}: {size.name}: nf must be a positive integer")
     if size.finger_w < MIN_W - 1e-9:
-        raise SizingError(f"{size.name}: finger width {size.finger_w:.3f} um is under {MIN_W} um")
+        raise SizingError(f"{path}: {size.name}: finger width {size.finger_w:.3f} um is under {MIN_W} um")
     if size.l < KINDS[size.kind]["min_l"] - 1e-9:
-        raise SizingError(f"{size.name}: L {size.l} um is under {KINDS[size.kind]['min_l']} um")
+        raise SizingError(f"{path}: {size.name}: L {size.l} um is under {KINDS[size.kind]['min_l']} um")
     if not on_grid(size.finger_w) or not on_grid(size.l):
-        raise SizingError(f"{size.name}: finger width or L is off the {GRID} um grid")
+        raise SizingError(f"{path}: {size.name}: finger width or L is off the {GRID} um grid")
 
 
 def read_sizing(path):
@@ -62,7 +63,7 @@ def read_sizing(path):
             raise SizingError(f"{path}: {device.name} lacks {error}") from error
         if size.kind != device.kind:
             raise SizingError(f"{path}: {device.name} is {size.kind}, the topology has {device.kind}")
-        check_size(size)
+        check_size(size, path)
         sizes[device.name] = size
     extra = set(table) - set(sizes)
     if extra:

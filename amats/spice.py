@@ -8,6 +8,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import OTA_FC
 
@@ -21,7 +22,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@:()]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-class SimulationError(RuntimeError):
+class SimulationError(AmatsError):
     pass
 
 

@@ -123,7 +123,7 @@ with that step.
 
 Two more cases were found by reading the plan. Each was checked with the
 shortest simulation that shows it, on the v0 schematic netlist. The figures
-below come from ``make study`` (``python3 -m amats.study review-cases``).
+below come from ``make study`` (``amats study review-cases``).
 
 .. list-table:: Cases of the second review
    :header-rows: 1

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from amats.limits import spec_row
 from amats.spice import (SimulationError, TT, bench_text, corner_header, corners_from_limits, operating_point,
                          printed_values, run_bench, run_ngspice)
 from amats.study import emulated_codes
@@ -42,7 +43,7 @@ def test_idd_against_branch_currents(operating):
     devices, _, idd = operating
     branches = sum(abs(devices[name]["id"]) for name in ("M4", "M5", "MB3", "MB5", "MB6")) * 1e6
     assert idd == pytest.approx(branches, rel=0.01)
-    assert 100 < idd < 250
+    assert 100 < idd < spec_row(LIMITS, "supply_current").maximum
 
 
 def test_dc_gain_against_output_resistance(operating, ac_tt):
@@ -57,7 +58,8 @@ def test_dc_gain_against_output_resistance(operating, ac_tt):
 
 
 def test_phase_margin_in_range(ac_tt):
-    assert 45 < ac_tt["pm_deg"] < 90
+    # 90 deg is the most that a loop with one dominant pole can show
+    assert spec_row(LIMITS, "phase_margin").minimum <= ac_tt["pm_deg"] < 90
 
 
 # ------------------------------------------------------------------------------

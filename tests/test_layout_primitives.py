@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from amats.cli import main
 from amats.layout import primitives as prim
-from amats.layout.__main__ import main
 from amats.sizing import read_sizing
 from amats.topology import OTA_FC
 
@@ -190,7 +190,7 @@ def test_tap_strip(polarity, implant):
 
 def test_missing_sizing_fails(tmp_path):
     out = tmp_path / "ota_fc.gds"
-    assert main([str(tmp_path / "none.toml"), str(out)]) != 0
+    assert main(["layout", str(tmp_path / "none.toml"), str(out)]) != 0
     assert not out.exists()
 
 
@@ -217,20 +217,20 @@ def sizing_text(**changes):
 def test_garbled_sizing_fails(tmp_path, text):
     sizing, out = tmp_path / "sizing.toml", tmp_path / "ota_fc.gds"
     sizing.write_text(text)
-    assert main([str(sizing), str(out)]) != 0
+    assert main(["layout", str(sizing), str(out)]) != 0
     assert not out.exists()
 
 
 def test_small_sizing_draws(tmp_path):
     sizing, out = tmp_path / "sizing.toml", tmp_path / "ota_fc.gds"
     sizing.write_text(sizing_text())
-    assert main([str(sizing), str(out)]) == 0
+    assert main(["layout", str(sizing), str(out)]) == 0
     assert out.stat().st_size > 0
 
 
 def test_whole_layout(tmp_path):
     out = tmp_path / "ota_fc.gds"
-    assert main([str(SIZING), str(out)]) == 0
+    assert main(["layout", str(SIZING), str(out)]) == 0
     layout = db.Layout()
     layout.read(str(out))
     top = layout.cell("ota_fc")

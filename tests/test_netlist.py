@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from amats.cli import main
 from amats.netlist import ota_fc_netlist
 from amats.sizing import SizingError, read_sizing
 from amats.topology import OTA_FC, PINS
@@ -24,7 +25,7 @@ def changed_sizing(tmp_path, device, key, value):
     block = re.search(rf"\[device\.{device}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
     body = re.sub(rf"(?m)^{key}\s*=.*$", f"{key} = {value}", block[1])
     path = tmp_path / "sizing.toml"
-    path.write_text(text.replace(block[1], body))
+    path.write_text(text[:block.start(1)] + body + text[block.end(1):])
     return path
 
 
@@ -71,9 +72,12 @@ def test_finger_multiplier_keeps_total_width():
         assert finger * count == pytest.approx(size.w, abs=0.005 * count)
 
 
-def test_committed_netlist_is_current():
-    text = ota_fc_netlist(read_sizing(SIZING), "designs/ota_fc/sizing.toml")
-    assert text == (ROOT / "cells" / "ota_fc.spice").read_text()
+def test_committed_netlist_is_current(tmp_path, monkeypatch):
+    # The header names the sizing by the path given, so the relative one is used
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "ota_fc.spice"
+    assert main(["netlist", "designs/ota_fc/sizing.toml", str(out)]) == 0
+    assert out.read_text() == (ROOT / "cells" / "ota_fc.spice").read_text()
 
 
 # ------------------------------------------------------------------------------
@@ -109,8 +113,9 @@ def test_missing_device_fails(tmp_path):
     ("M1", "l", "0.5003"),
 ])
 def test_bad_size_fails(tmp_path, device, key, value):
-    with pytest.raises(SizingError):
-        read_sizing(changed_sizing(tmp_path, device, key, value))
+    path = changed_sizing(tmp_path, device, key, value)
+    with pytest.raises(SizingError, match=f"^{re.escape(str(path))}: {device}"):
+        read_sizing(path)
 
 
 def test_sizes_just_at_the_floor_pass(tmp_path):
@@ -124,7 +129,26 @@ def test_sizes_just_at_the_floor_pass(tmp_path):
 # Make targets
 # ------------------------------------------------------------------------------
 
+def make_plan(target):
+    return subprocess.run(["make", "-n", target], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+
 def test_make_test_runs_no_sizer():
-    plan = subprocess.run(["make", "-n", "test"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    plan = make_plan("test")
     assert "signoff run signoff/ota_fc.toml" in plan
-    assert "amats.cli seed" not in plan and "optimi" not in plan
+    assert "amats seed" not in plan and "amats extract" not in plan and "optimi" not in plan
+
+
+def test_make_build_keeps_the_committed_netlist():
+    writes = [line.split()[-1] for line in make_plan("build").splitlines() if "amats netlist" in line]
+    assert writes == ["build/cells/ota_fc.spice"]
+    writes = [line.split()[-1] for line in make_plan("netlist").splitlines() if "amats netlist" in line]
+    assert writes == ["cells/ota_fc.spice"]
+
+
+@pytest.mark.parametrize("target", ["build", "test", "ota", "netlist", "layout", "extract", "seed", "study"])
+def test_make_runs_python_from_the_venv(target):
+    lines = [line for line in make_plan(target).splitlines() if re.search(r"\b(amats|pytest|pip)\b", line)]
+    assert lines
+    for line in lines:
+        assert line.startswith("build/venv/bin/"), line

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from amats.errors import AmatsError
 from amats.layout import primitives as prim
 from amats.layout import router
 from amats.sizing import read_sizing
@@ -20,7 +21,7 @@ CHANNEL_GAP = 200
 PREFERRED   = {"gate": 0.25, "source": 0.5, "drain": 0.75}    # stub place along its bar
 
 
-class LayoutError(RuntimeError):
+class LayoutError(AmatsError):
     pass
 
 
@@ -137,7 +138,10 @@ def build(sizes):
 
 def write_layout(sizing_path, gds_path):
     sizes = read_sizing(sizing_path)
-    layout, top = build(sizes)
+    try:
+        layout, top = build(sizes)
+    except (LayoutError, router.RoutingError, ValueError) as error:
+        raise LayoutError(f"{sizing_path}: {error}") from error
     Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds_path))
     return layout, top

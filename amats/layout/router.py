@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass
 
+from amats.errors import AmatsError
 from amats.layout.primitives import GRID, M2_SPACE, M2_VIA_END, STUB, VIA, VIA_REACH
 
 TRACK       = 300
@@ -11,7 +12,7 @@ STUB_PITCH  = STUB + M2_SPACE
 TRACK_MIN   = 1000
 
 
-class RoutingError(RuntimeError):
+class RoutingError(AmatsError):
     pass
 
 

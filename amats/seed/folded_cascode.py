@@ -16,6 +16,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import GRID, MIN_W, OTA_FC
 
@@ -26,7 +27,7 @@ NFET_LIFTED = 0.3
 PLVT_LIFTED = 0.2
 
 
-class SeedError(ValueError):
+class SeedError(AmatsError):
     pass
 
 
@@ -279,8 +280,12 @@ def seed(vector, constants):
 
 
 def write_sizing(vector_path, constants_path, out_path):
-    from amats.process import load_constants
-    result = seed(read_vector(vector_path), load_constants(constants_path))
+    from amats.process import ConstantsError, load_constants
+    vector, constants = read_vector(vector_path), load_constants(constants_path)
+    try:
+        result = seed(vector, constants)
+    except (SeedError, ConstantsError) as error:
+        raise SeedError(f"{vector_path}: {error}") from error
     Path(out_path).write_text(sizing_text(result, Path(vector_path).as_posix(), Path(constants_path).as_posix()))
     return result
 

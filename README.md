@@ -11,16 +11,18 @@ committed sizing in `designs/ota_fc/`.
 
 ## 1. Commands
 
-Both commands install the Python packages they need and build the netlist
-and layout first.
+The two commands below are all that a run of the project needs. Each first
+creates the virtual environment `build/venv`, installs the project and its
+Python packages into it with pip, and builds the netlist and layout.
 
 | Command | What it does |
 |---|---|
-| `make ota` | the main job: netlist, layout and `signoff run signoff/ota_fc.toml` |
-| `make test` | netlist, layout, pytest, then `signoff run signoff/ota_fc.toml` |
+| `make ota` | the main job: `signoff run signoff/ota_fc.toml`, then the specification table |
+| `make test` | pytest, then `signoff run signoff/ota_fc.toml` |
 
 CI runs `bash .ci/run`, which calls `make test` and prints the sign-off
-verdict and `signoff/pending`.
+verdict and `signoff/pending`. Every make target runs Python and the `amats`
+command from `build/venv`.
 
 ## 2. Tools
 
@@ -33,19 +35,53 @@ are not installed by the project.
 | ngspice | benches, process-constant extraction |
 | Magic, netgen, KLayout | called by `signoff` |
 
-The sign-off's last line is its verdict. Only a last line of `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`, which lists what is not met or not built yet.
+The Python packages (numpy, scipy, spicelib, pytest and the klayout module)
+are declared in `pyproject.toml` and come from PyPI into `build/venv`.
 
-## 3. Generators
+## 3. Sign-off results
 
-The files below are generated and committed with their generators.
+The last line that `signoff run` prints is its verdict. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending`, which lists what is not met or not built yet.
+`make ota` prints the specification table after the verdict.
 
-| File | Generator |
+Every run empties `build/signoff/ota_fc/` first and writes the files below
+into it.
+
+| File | Contents |
 |---|---|
-| `data/sky130_square_law.toml` | `make extract` (`amats extract`) |
-| `designs/ota_fc/sizing.toml` | `make seed` (`amats seed`) from `designs/ota_fc/vector.toml` |
-| `cells/ota_fc.spice` | `make netlist` (`amats netlist`) |
+| `report.json` | the verdict, the figures and every check with its items |
+| `spec/table.md` | the specification table, with the worst corner of each row |
+| `spec/values.csv` | every figure of every row at every corner |
+| `spec/BENCH/CORNER/` | the deck (`run.sp`) and log (`run.log`) of one bench at one corner |
 
-The layout `build/gds/ota_fc.gds` is written by `make layout` and is not
-committed.
+One bench can be run alone while designing, at one corner, with
+`signoff sim signoff/ota_fc.toml BENCH --corner NAME` (for example
+`signoff sim signoff/ota_fc.toml ac --corner ss_hot`). It simulates the
+extracted netlist of the last `make build`, or `cells/ota_fc.spice` with
+`--schematic`, and prints every figure of the bench and the rows that they
+meet. Its table, values and run folders are written to
+`build/signoff/ota_fc.sim.BENCH/spec/`, which leaves the sign-off's own
+results in place. Such a run is not a sign-off.
+
+## 4. Generators
+
+All of the project's Python runs through one command, `amats`, whose
+subcommands are listed below. Every error of the project is printed as one
+line, `amats: FILE: message`, or `amats: message` where no file is
+concerned, and the command exits with status 1.
+
+| Subcommand | Make target | Writes |
+|---|---|---|
+| `amats extract` | `make extract` | `data/sky130_square_law.toml` |
+| `amats seed` | `make seed` | `designs/ota_fc/sizing.toml`, from `designs/ota_fc/vector.toml` |
+| `amats netlist` | `make netlist` | `cells/ota_fc.spice` |
+| `amats netlist` | `make build` | `build/cells/ota_fc.spice` |
+| `amats layout` | `make build`, `make layout` | `build/gds/ota_fc.gds` |
+| `amats study review-cases` | `make study` | no file (the review-case figures are printed) |
+
+The first three files are generated and committed with their generators.
+`make build` writes the netlist into `build/` only. The sign-off's rebuilt
+check requires the committed `cells/ota_fc.spice` to equal
+`build/cells/ota_fc.spice`, which is why a changed sizing must be followed by
+`make netlist` and a commit of the netlist. The layout is not committed.
