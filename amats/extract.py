@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from amats.errors import AmatsError
 from amats.spice import MODEL_FILE, SimulationError, model_library, run_ngspice
 from amats.topology import KINDS, RESISTOR_KINDS
 
@@ -32,7 +33,7 @@ RESISTOR_LENGTHS_UM = (5.0, 10.0, 20.0, 40.0)
 RESISTOR_V   = 0.5
 
 
-class FitError(RuntimeError):
+class FitError(AmatsError):
     pass
 
 

@@ -4,11 +4,11 @@
 import math
 import re
 from dataclasses import dataclass
-
 from pathlib import Path
 
 import numpy as np
 
+from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import KINDS, RESISTOR_KINDS
 
@@ -16,7 +16,7 @@ MAX_L_UM = 4.0
 BODY_KEY = re.compile(r"^(vsb|vbs)_(\d+)(?:p(\d+))?$")
 
 
-class ConstantsError(ValueError):
+class ConstantsError(AmatsError):
     pass
 
 

@@ -4,11 +4,12 @@
 import math
 from dataclasses import dataclass
 
+from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import GRID, KINDS, MAX_L, MIN_W, OTA_FC, RESISTOR_KINDS, RESISTORS
 
 
-class SizingError(ValueError):
+class SizingError(AmatsError):
     pass
 
 
@@ -45,36 +46,36 @@ def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def check_size(size):
+def check_size(size, path):
     if size.kind not in KINDS:
-        raise SizingError(f"{size.name}: unknown device kind {size.kind!r}")
+        raise SizingError(f"{path}: {size.name}: unknown device kind {size.kind!r}")
     for key in ("w", "l"):
         value = getattr(size, key)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizingError(f"{size.name}: {key} is not a finite number")
+            raise SizingError(f"{path}: {size.name}: {key} is not a finite number")
     if not isinstance(size.nf, int) or size.nf < 1:
-        raise SizingError(f"{size.name}: nf must be a positive integer")
+        raise SizingError(f"{path}: {size.name}: nf must be a positive integer")
     if size.finger_w < MIN_W - 1e-9:
-        raise SizingError(f"{size.name}: finger width {size.finger_w:.3f} um is under {MIN_W} um")
+        raise SizingError(f"{path}: {size.name}: finger width {size.finger_w:.3f} um is under {MIN_W} um")
     if size.l < KINDS[size.kind]["min_l"] - 1e-9:
-        raise SizingError(f"{size.name}: L {size.l} um is under {KINDS[size.kind]['min_l']} um")
+        raise SizingError(f"{path}: {size.name}: L {size.l} um is under {KINDS[size.kind]['min_l']} um")
     if size.l > MAX_L + 1e-9:
-        raise SizingError(f"{size.name}: L {size.l} um is over the models' {MAX_L} um")
+        raise SizingError(f"{path}: {size.name}: L {size.l} um is over the models' {MAX_L} um")
     if not on_grid(size.finger_w) or not on_grid(size.l):
-        raise SizingError(f"{size.name}: finger width or L is off the {GRID} um grid")
+        raise SizingError(f"{path}: {size.name}: finger width or L is off the {GRID} um grid")
 
 
-def check_resistor(size):
+def check_resistor(size, path):
     if size.kind not in RESISTOR_KINDS:
-        raise SizingError(f"{size.name}: unknown resistor kind {size.kind!r}")
+        raise SizingError(f"{path}: {size.name}: unknown resistor kind {size.kind!r}")
     if not isinstance(size.l, (int, float)) or not math.isfinite(size.l):
-        raise SizingError(f"{size.name}: l is not a finite number")
+        raise SizingError(f"{path}: {size.name}: l is not a finite number")
     if not isinstance(size.bodies, int) or size.bodies < 1:
-        raise SizingError(f"{size.name}: bodies must be a positive integer")
+        raise SizingError(f"{path}: {size.name}: bodies must be a positive integer")
     if size.body_l < RESISTOR_KINDS[size.kind]["min_l"] - 1e-9:
-        raise SizingError(f"{size.name}: a body of {size.body_l:.3f} um is under {RESISTOR_KINDS[size.kind]['min_l']} um")
+        raise SizingError(f"{path}: {size.name}: a body of {size.body_l:.3f} um is under {RESISTOR_KINDS[size.kind]['min_l']} um")
     if not on_grid(size.body_l):
-        raise SizingError(f"{size.name}: body length is off the {GRID} um grid")
+        raise SizingError(f"{path}: {size.name}: body length is off the {GRID} um grid")
 
 
 def read_sizing(path):
@@ -93,7 +94,7 @@ def read_sizing(path):
             raise SizingError(f"{path}: {device.name} lacks {error}") from error
         if size.kind != device.kind:
             raise SizingError(f"{path}: {device.name} is {size.kind}, the topology has {device.kind}")
-        check_size(size)
+        check_size(size, path)
         sizes[device.name] = size
     for resistor in RESISTORS:
         entry = table.get(resistor.name)
@@ -105,7 +106,7 @@ def read_sizing(path):
             raise SizingError(f"{path}: {resistor.name} lacks {error}") from error
         if size.kind != resistor.kind:
             raise SizingError(f"{path}: {resistor.name} is {size.kind}, the topology has {resistor.kind}")
-        check_resistor(size)
+        check_resistor(size, path)
         sizes[resistor.name] = size
     extra = set(table) - set(sizes)
     if extra:

@@ -29,6 +29,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import DEVICES, GRID, MAX_L, MIN_W
 
@@ -42,7 +43,7 @@ PLVT_LIFTED = 0.2
 I4_OVER_I3 = 1.2
 
 
-class SeedError(ValueError):
+class SeedError(AmatsError):
     pass
 
 
@@ -404,8 +405,12 @@ MAX_BODY_UM = 40.0
 
 
 def write_sizing(vector_path, constants_path, out_path):
-    from amats.process import load_constants
-    result = seed(read_vector(vector_path), load_constants(Path(constants_path)))
+    from amats.process import ConstantsError, load_constants
+    vector, constants = read_vector(vector_path), load_constants(constants_path)
+    try:
+        result = seed(vector, constants)
+    except (SeedError, ConstantsError) as error:
+        raise SeedError(f"{vector_path}: {error}") from error
     Path(out_path).write_text(sizing_text(result, Path(vector_path).as_posix(), Path(constants_path).as_posix()))
     return result
 
