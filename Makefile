@@ -47,7 +47,7 @@ seed: deps
 	$(AMATS) seed designs/ota_fc/vector.toml $(SIZING)
 
 study: deps
-	$(AMATS) study review-cases
+	$(AMATS) study temperature
 
 clean:
 	rm -rf build

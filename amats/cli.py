@@ -33,8 +33,8 @@ def layout(args):
 
 
 def study(args):
-    from amats.study import review_cases
-    review_cases(args.netlist)
+    from amats.study import temperature
+    temperature(args.netlist)
 
 
 def parser():
@@ -62,7 +62,7 @@ def parser():
     command.set_defaults(run=layout)
 
     command = commands.add_parser("study", help="short simulation studies outside CI")
-    command.add_argument("study", choices=["review-cases"])
+    command.add_argument("study", choices=["temperature"])
     command.add_argument("--netlist", default="cells/ota_fc.spice")
     command.set_defaults(run=study)
 

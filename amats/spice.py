@@ -13,6 +13,8 @@ from amats.files import read_toml
 from amats.topology import OTA_FC
 
 MODEL_FILE  = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODEL_DIR   = "sky130A/libs.tech/combined"
+RESCAP      = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 RUN_TIMEOUT = 300
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@:()]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -42,21 +44,24 @@ class Corner:
     process: str
     vdd: float
     temp: float
-    ibias: float
     vcm: float
+    res: str = "nom"
 
 
-TT = Corner("tt", "tt", 1.80, 27, 10e-6, 0.95)
+TT = Corner("tt", "tt", 1.80, 27, 0.95)
 
 
 def corners_from_limits(path):
     data = read_toml(path, SimulationError, "limits")
     try:
         corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                          float(entry["params"]["ibias"]), float(entry["params"]["vcm"]))
+                          float(entry["params"]["vcm"]), entry.get("res", "nom"))
                    for entry in data["corner"]]
     except (KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"{path}: a corner lacks {error}") from error
+    for corner in corners:
+        if corner.res not in RESCAP:
+            raise SimulationError(f"{path}: corner {corner.name} has res {corner.res!r}")
     if not corners:
         raise SimulationError(f"{path}: no corners")
     return corners
@@ -96,11 +101,21 @@ def printed_values(output):
 
 
 def corner_header(corner):
-    return "\n".join([
-        f".lib {model_library()} {corner.process}",
-        f".temp {corner.temp}",
-        f".param vdd={corner.vdd} ibias={corner.ibias} vcm={corner.vcm}",
-    ])
+    # The same model files as the sign-off's corner, so that res and cap follow
+    # the corner's own res key and not the process section's nominal values.
+    folder = model_library().parent
+    rescap = RESCAP[corner.res]
+    cap = {"nom": "nom", "high": "high", "low": "low"}[corner.res]
+    files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{corner.res}.spice",
+             f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    return "\n".join([*switches, *[f".include {folder / name}" for name in files],
+                      f".temp {corner.temp}", f".param vdd={corner.vdd} vcm={corner.vcm}"])
 
 
 def bench_text(deck_path, corner, netlist_path):
@@ -122,7 +137,7 @@ def run_bench(deck_path, corner=TT, netlist_path="cells/ota_fc.spice"):
 OP_DECK    = Path(__file__).resolve().parent.parent / "benches" / "op.sp"
 QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vdsat", "vth")
 NODES      = ("out", "xdut.tail", "xdut.f1", "xdut.f2", "xdut.mir", "xdut.vbp", "xdut.vcp",
-              "xdut.vcn", "xdut.s8", "xdut.s9", "ibias")
+              "xdut.vcn", "xdut.s8", "xdut.s9", "xdut.vbn", "xdut.vgn", "xdut.vgp", "xdut.rs", "xdut.st")
 
 
 def device_vector(connection, quantity):

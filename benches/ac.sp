@@ -6,16 +6,12 @@
 * a current probe Iprobe into fb. Run 1 injects voltage, run 2 current:
 *   Tv = -v(OUT)/v(fb)                 Ti = i(Vprobe)/(1 - i(Vprobe))
 *   T  = (Tv*Ti - 1)/(2 + Tv + Ti)
-* Defaults below serve a run by hand; the corner's values are appended later.
+* The sign-off supplies the models, the cell and the corner's parameters.
 
-.param vdd=1.8 ibias=10u vcm=0.95
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/ota_fc.spice
+.param vdd=1.8 vcm=0.95
 
-Xdut vdd 0 inp fb out ibias ota_fc
+Xdut vdd 0 inp fb out ota_fc
 Vdd    vdd   0    {vdd}
-Vref   vref  0    {vdd}
-Ibias  vref  ibias {ibias}
 Vcm    inp   0    {vcm}
 Vprobe fb    out  dc 0 ac 0
 Iprobe 0     fb   dc 0 ac 0

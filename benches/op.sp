@@ -1,17 +1,15 @@
 * ota_fc op testbench
 *------------------------------------------------------------------------------
-* op.sp             supply current of ota_fc as a unity-gain buffer
+* op.sp             supply current and saturation margins of ota_fc
 *------------------------------------------------------------------------------
-* IBIAS comes from its own supply Vref, so idd_ua counts VDD alone.
+* The block makes its own bias, so idd_ua counts every current into VDD.
+* The device table printed by show is read by benches/sat_margin.py, which
+* prints the smallest saturation margin and names its device.
 
-.param vdd=1.8 ibias=10u vcm=0.95
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/ota_fc.spice
+.param vdd=1.8 vcm=0.95
 
-Xdut vdd 0 inp out out ibias ota_fc
+Xdut vdd 0 inp out out ota_fc
 Vdd    vdd   0    {vdd}
-Vref   vref  0    {vdd}
-Ibias  vref  ibias {ibias}
 Vcm    inp   0    {vcm}
 Cload  out   0    2p
 
@@ -20,5 +18,6 @@ set noaskquit
 op
 let idd_ua = -i(Vdd)*1e6
 print idd_ua
+show m : vds vdsat
 .endc
 .end

@@ -7,9 +7,12 @@ from pathlib import Path
 import pytest
 
 from amats.limits import spec_row
+from amats.process import load_constants
+from amats.sizing import read_sizing
+from amats.topology import OTA_FC
 from amats.spice import (SimulationError, TT, bench_text, corner_header, corners_from_limits, operating_point,
                          printed_values, run_bench, run_ngspice)
-from amats.study import emulated_codes
+from amats.study import spread_ratio, temperature_spread
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "ota_fc.spice"
@@ -39,11 +42,29 @@ def test_ugb_against_gm1(operating, ac_tt):
 
 
 def test_idd_against_branch_currents(operating):
-    # Every current into VDD passes through M4, M5, MB3, MB5 or MB6
+    # Every current into VDD passes through a PMOS with its source on VDD or the start-up load
     devices, _, idd = operating
-    branches = sum(abs(devices[name]["id"]) for name in ("M4", "M5", "MB3", "MB5", "MB6")) * 1e6
+    names = [device.name for device in OTA_FC if device.kind.startswith("pfet") and device.source == "VDD"]
+    assert set(names) == {"M4", "M5", "MRP1", "MRP2", "MST3", "MB0", "MB3", "MB5", "MB6"}
+    branches = sum(abs(devices[name]["id"]) for name in names) * 1e6
     assert idd == pytest.approx(branches, rel=0.01)
     assert 100 < idd < spec_row(LIMITS, "supply_current").maximum
+
+
+def test_core_current_against_rs(operating):
+    # Iref through RS against the voltage on it and the resistor's fitted line
+    devices, nodes, _ = operating
+    per_um, head = load_constants(ROOT / "data" / "sky130_square_law.toml").resistor("res_high_po_0p35")
+    ohms = per_um * read_sizing(ROOT / "designs" / "ota_fc" / "sizing.toml")["RS"].l + head
+    assert nodes["xdut.rs"] / ohms == pytest.approx(devices["MR2"]["id"], rel=0.03)
+
+
+def test_start_up_is_off_in_operation(operating):
+    # The start-up's pull-down is off and its load draws under 1 uA
+    devices, nodes, _ = operating
+    assert abs(devices["MST1"]["id"]) < 1e-9
+    assert abs(devices["MST3"]["id"]) < 1e-6
+    assert nodes["xdut.st"] < 0.1
 
 
 def test_dc_gain_against_output_resistance(operating, ac_tt):
@@ -76,7 +97,8 @@ def test_ac_prints_one_ugb_at_ss_hot():
 def test_bench_takes_the_corner():
     text = bench_text(ROOT / "benches" / "op.sp", TT, NETLIST)
     assert text.splitlines()[0] == "* ota_fc op testbench"
-    assert ".lib" in text and text.count(".param vdd=") == 1 and ".temp 27" in text
+    assert ".include" in text and text.count(".param vdd=") == 1 and ".temp 27" in text
+    assert "parameters_res_nom" in text
 
 
 def test_failed_simulation_raises():
@@ -102,10 +124,13 @@ def test_corners_of_the_limits():
     corners = corners_from_limits(LIMITS)
     assert [corner.name for corner in corners] == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs"]
     ss_hot = corners[2]
-    assert (ss_hot.process, ss_hot.vdd, ss_hot.temp, ss_hot.ibias) == ("ss", 1.62, 125, 9e-6)
+    assert (ss_hot.process, ss_hot.vdd, ss_hot.temp, ss_hot.res) == ("ss", 1.62, 125, "high")
+    assert "parameters_res_high" in corner_header(ss_hot) and "parameters_fet_ss" in corner_header(ss_hot)
 
 
-@pytest.mark.parametrize("text", ["", "[[corner]\nname = ", '[[corner]]\nname = "tt"\nprocess = "tt"\n'])
+@pytest.mark.parametrize("text", ["", "[[corner]\nname = ", '[[corner]]\nname = "tt"\nprocess = "tt"\n',
+                                  '[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nres = "odd"\n'
+                                  'params = {vcm = 0.95}\n'])
 def test_bad_limits_fail(tmp_path, text):
     path = tmp_path / "limits.toml"
     path.write_text(text)
@@ -118,28 +143,35 @@ def test_missing_limits_fail(tmp_path):
         corners_from_limits(tmp_path / "absent.toml")
 
 
-def test_emulated_codes_against_the_bench(ac_tt):
-    # Code 100 is the nominal IBIAS, so it must equal the plain bench at tt.
-    # Code 000 carries 7/11 of the current, and gm grows with current to a
-    # power between 0.5 and 1, so UGB must fall by a ratio inside that band.
-    figures = {code: ugb for _, code, ugb in emulated_codes(NETLIST, names=("tt",), codes=(0, 4))}
-    assert figures[4] == pytest.approx(ac_tt["ugb_mhz"], rel=1e-3)
-    assert (7 / 11) <= figures[0] / figures[4] <= (7 / 11) ** 0.5
+def test_temperature_study_against_the_bench(ac_tt):
+    # The study's 27 C point is the plain bench at tt
+    spread = dict(temperature_spread(NETLIST, temperatures=(27,)))
+    assert spread[27] == pytest.approx(ac_tt["ugb_mhz"], rel=1e-3)
+
+
+@pytest.mark.parametrize("spread", [[(-40, 30.0), (125, 25.0)], [(-40, 25.0), (125, 30.0)]])
+def test_spread_ratio_in_both_orders(spread):
+    assert spread_ratio(spread) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("spread", [[], [(-40, 0.0), (125, 25.0)]])
+def test_spread_ratio_of_bad_figures_fails(spread):
+    with pytest.raises(ValueError):
+        spread_ratio(spread)
 
 
 def test_tian_probe_against_a_broken_loop(ac_tt):
     # Second simulation of the same loop: a 1 GH inductor closes it at DC
     # only, and an ac source on INN through 1 F gives T = -v(out)/v(inn).
-    # That break leaves INN's gate capacitance off the output, so its UGB
-    # reads about 2 % high; Tian's probe keeps the loading.
+    # That break leaves INN's gate capacitance off the output. M2 is 58 um by
+    # 1 um, about 0.25 pF seen from INN against the 2 pF load, so the broken
+    # loop's UGB reads about 10 % high; Tian's probe keeps the loading.
     text = "\n".join([
         "* ota_fc loop broken by an inductor",
         corner_header(TT),
         f".include {NETLIST}",
-        "Xdut vdd 0 inp inn out ibias ota_fc",
+        "Xdut vdd 0 inp inn out ota_fc",
         "Vdd vdd 0 {vdd}",
-        "Vref vref 0 {vdd}",
-        "Ibias vref ibias {ibias}",
         "Vcm inp 0 {vcm}",
         "Lloop out inn 1g",
         "Cinject inn drive 1",
@@ -158,6 +190,6 @@ def test_tian_probe_against_a_broken_loop(ac_tt):
         "",
     ])
     broken = printed_values(run_ngspice(text))
-    assert broken["ugb_hz"] / 1e6 == pytest.approx(ac_tt["ugb_mhz"], rel=0.05)
+    assert 1.0 < broken["ugb_hz"] / 1e6 / ac_tt["ugb_mhz"] < 1.15
     assert 180 + broken["ph_ugb"] == pytest.approx(ac_tt["pm_deg"], abs=2.0)
     assert broken["dc_db"] == pytest.approx(ac_tt["dc_gain_db"], abs=0.5)

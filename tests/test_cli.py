@@ -76,7 +76,7 @@ def test_bad_size_names_the_device(tmp_path):
 
 def test_error_of_no_file_has_no_file():
     env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    result = amats("study", "review-cases", env=env)
+    result = amats("study", "temperature", env=env)
     assert result.returncode != 0
     assert result.stderr == "amats: PDK_ROOT is not set\n"
 

@@ -9,8 +9,8 @@ import pytest
 
 from amats.cli import main
 from amats.netlist import ota_fc_netlist
-from amats.sizing import SizingError, read_sizing
-from amats.topology import OTA_FC, PINS
+from amats.sizing import ResistorSize, SizingError, read_sizing
+from amats.topology import OTA_FC, PINS, RESISTORS
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "designs" / "ota_fc" / "sizing.toml"
@@ -36,15 +36,27 @@ def changed_sizing(tmp_path, device, key, value):
 def test_pins_in_order():
     text = ota_fc_netlist(read_sizing(SIZING), "sizing.toml")
     assert re.search(r"(?m)^\.subckt ota_fc (.*)$", text)[1].split() == list(PINS)
-    assert PINS == ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+    assert PINS == ("VDD", "VSS", "INP", "INN", "OUT")
 
 
 def test_every_device_once_with_kit_models_only():
     lines = device_lines(ota_fc_netlist(read_sizing(SIZING), "sizing.toml"))
-    assert [line.split()[0] for line in lines] == [f"X{device.name}" for device in OTA_FC]
+    names = [f"X{device.name}" for device in OTA_FC] + [f"X{resistor.name}" for resistor in RESISTORS]
+    assert [line.split()[0] for line in lines] == names
     for line, device in zip(lines, OTA_FC):
         assert line.split()[5] == f"sky130_fd_pr__{device.kind}"
         assert line.split()[1:5] == [device.drain, device.gate, device.source, device.body]
+    resistor = lines[-1].split()
+    assert resistor[1:5] == ["rs", "VSS", "VSS", "sky130_fd_pr__res_high_po_0p35"]
+
+
+def test_resistor_of_several_bodies_is_a_series_string():
+    sizes = dict(read_sizing(SIZING))
+    sizes["RS"] = ResistorSize("RS", "res_high_po_0p35", 21.0, 3)
+    lines = [line.split() for line in device_lines(ota_fc_netlist(sizes, "sizing.toml")) if line.startswith("XRS")]
+    assert [line[:4] for line in lines] == [["XRS_1", "rs", "rs_1", "VSS"], ["XRS_2", "rs_1", "rs_2", "VSS"],
+                                            ["XRS_3", "rs_2", "VSS", "VSS"]]
+    assert {line[-1] for line in lines} == {"l=7"}
 
 
 def test_no_multiplier_on_own_subcircuits():
@@ -57,6 +69,9 @@ def test_no_multiplier_on_own_subcircuits():
 
 def test_size_floors_in_the_netlist():
     for line in device_lines((ROOT / "cells" / "ota_fc.spice").read_text()):
+        if "res_high_po" in line:
+            assert float(re.search(r"l=([\d.]+)", line)[1]) >= 0.51
+            continue
         width = float(re.search(r"W=([\d.]+)", line)[1])
         length = float(re.search(r"L=([\d.]+)", line)[1])
         assert width >= 0.42
@@ -66,6 +81,8 @@ def test_size_floors_in_the_netlist():
 def test_finger_multiplier_keeps_total_width():
     sizes = read_sizing(SIZING)
     for line in device_lines(ota_fc_netlist(sizes, "sizing.toml")):
+        if "res_high_po" in line:
+            continue
         size = sizes[line.split()[0][1:]]
         finger = float(re.search(r"W=([\d.]+)", line)[1])
         count = int(re.search(r"m=(\d+)", line)[1])
@@ -106,6 +123,10 @@ def test_missing_device_fails(tmp_path):
 
 @pytest.mark.parametrize("device, key, value", [
     ("M1", "kind", '"pfet_01v8"'),
+    ("MST2", "l", "20.005"),
+    ("RS", "l", "0.505"),
+    ("RS", "bodies", "0"),
+    ("RS", "kind", '"res_high_po_0p69"'),
     ("MB7", "w", "0.415"),
     ("M6", "l", "0.345"),
     ("M3", "nf", "0"),
@@ -121,6 +142,10 @@ def test_bad_size_fails(tmp_path, device, key, value):
 def test_sizes_just_at_the_floor_pass(tmp_path):
     path = changed_sizing(tmp_path, "MB7", "w", "0.42")
     assert read_sizing(path)["MB7"].w == 0.42
+    path = changed_sizing(tmp_path, "MST2", "l", "20.0")
+    assert read_sizing(path)["MST2"].l == 20.0
+    path = changed_sizing(tmp_path, "RS", "l", "0.51")
+    assert read_sizing(path)["RS"].l == 0.51
     path = changed_sizing(tmp_path, "M6", "l", "0.35")
     assert read_sizing(path)["M6"].l == 0.35
 

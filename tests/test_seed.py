@@ -33,14 +33,14 @@ def vector_text(**changes):
 # Design-review case R8
 # ------------------------------------------------------------------------------
 
-def test_step8_does_not_overwrite_step3(constants):
+def test_step8_does_not_overwrite_the_source_overdrive(constants):
     result = seed(read_vector(CASES / "vector_r8.toml"), constants)
     kp = constants.kp("pfet_01v8", 2.0)
 
-    # Step 3: I5 = 1.2 * 20 V/us * 2 pF = 48 uA, VSD5 = (1.8 - 1.35) / 2 = 0.225 V,
-    # (W/L)5 = 2 * 48 uA / (52.87 uA/V^2 * 0.225^2) = 35.9
+    # Source overdrive, the reference's step 3: I5 = 1.2 * 20 V/us * 2 pF = 48 uA,
+    # VSD5 = (1.8 - 1.35) / 2 = 0.225 V, (W/L)5 = 2 * 48 uA / (52.87 uA/V^2 * 0.225^2) = 35.9
     step3 = 2 * 48e-6 / (kp * 0.225 ** 2)
-    # Step 8: 2 * 48 uA / (52.87 uA/V^2 * (1.8 - 1.2 + 0.611)^2) = 1.24
+    # Step 8: 2 * 48 uA / (52.87 uA/V^2 * (1.8 - 1.2 + 0.653)^2) = 1.16
     vt1 = constants.vt("nfet_01v8", 0.5, 0.3)
     step8 = 2 * 48e-6 / (kp * (1.8 - 1.2 + vt1) ** 2)
 
@@ -49,27 +49,28 @@ def test_step8_does_not_overwrite_step3(constants):
         assert result.devices[name].wl == pytest.approx(step3, abs=1.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the review's 38 +- 1 came from a K' near 50.6 uA/V^2; "
-                                        "the fitted pfet_01v8 K' of 52.9 uA/V^2 at L = 2 um gives 35.9")
+@pytest.mark.xfail(strict=True, reason="listed miss plan:miss:r8_figure: the review's 38 +- 1 came from a K' near "
+                                        "50.6 uA/V^2; the fitted pfet_01v8 K' of 52.9 uA/V^2 at L = 2 um gives 35.9")
 def test_r8_review_figure(constants):
     result = seed(read_vector(CASES / "vector_r8.toml"), constants)
     assert result.devices["M5"].wl == pytest.approx(38, abs=1.0)
 
 
 def test_step8_binds_when_it_is_larger(constants, tmp_path):
-    # VIC(max) 0.2 V above VDD with a low VOUT(max): step 8 gives 10.7, step 3 5.0
+    # VIC(max) 50 mV under VDD with a 0.8 V source overdrive: step 8 gives 3.7, the overdrive 2.8
     path = tmp_path / "vector.toml"
-    path.write_text(vector_text(vic_max=2.0, vout_max=0.6))
+    path.write_text(vector_text(vic_max=1.75).replace("source   = 0.225", "source   = 0.8"))
     result = seed(read_vector(path), constants)
     kp = constants.kp("pfet_01v8", 2.0)
     vt1 = constants.vt("nfet_01v8", 0.5, 0.3)
-    step8 = 2 * 48e-6 / (kp * (1.8 - 2.0 + vt1) ** 2)
+    step8 = 2 * 48e-6 / (kp * (1.8 - 1.75 + vt1) ** 2)
+    assert step8 > 2 * 48e-6 / (kp * 0.8 ** 2)
     assert result.devices["M4"].wl == pytest.approx(step8, rel=1e-6)
     assert any("step 8" in note for note in result.notes)
 
 
 # ------------------------------------------------------------------------------
-# Steps against hand calculations
+# Steps and the core against hand calculations
 # ------------------------------------------------------------------------------
 
 def test_steps_against_hand_calculation(constants):
@@ -81,33 +82,53 @@ def test_steps_against_hand_calculation(constants):
     assert devices["M4"].current == pytest.approx(48e-6)
     assert devices["M7"].current == pytest.approx(28e-6)
 
-    # Step 6: gm1 = 2 pi 50 MHz 2 pF = 628.3 uS, (W/L)1 = gm1^2 / (Kn I3)
+    # Input pair from its overdrive: (W/L)1 = 2 * 20 uA / (Kn * 0.06^2)
     kn = constants.kp("nfet_01v8", 0.5)
-    assert devices["M1"].wl == pytest.approx((2 * math.pi * 50e6 * 2e-12) ** 2 / (kn * 40e-6), rel=1e-6)
-    assert devices["M1"].gm == pytest.approx(2 * math.pi * 50e6 * 2e-12, rel=1e-6)
+    assert devices["M1"].wl == pytest.approx(2 * 20e-6 / (kn * 0.06 ** 2), rel=1e-6)
 
-    # Step 4 with Kn: VDS11 = 0.4 / 2, (W/L)11 = 2 * 28 uA / (Kn(2 um) * 0.2^2)
+    # Mirror from its overdrive: (W/L)11 = 2 * 28 uA / (Kn(2 um) * 0.2^2)
     assert devices["M11"].wl == pytest.approx(2 * 28e-6 / (constants.kp("nfet_01v8", 2.0) * 0.04), rel=1e-6)
 
-    # Step 7: (W/L)3 = 2 I3 / (Kn [VIC(min) - sqrt(I3 / (Kn (W/L)1)) - VT1]^2)
-    vds3 = 0.9 - math.sqrt(40e-6 / (kn * devices["M1"].wl)) - constants.vt("nfet_01v8", 0.5, 0.3)
-    assert devices["M3"].wl == pytest.approx(2 * 40e-6 / (constants.kp("nfet_01v8", 2.0) * vds3 ** 2), rel=1e-6)
+    # Step 10: IDD = I4 + I5 + 2 Iref + legs of 5, 10, 5 and 5 uA = 96 + 10 + 25 = 131 uA
+    assert result.idd == pytest.approx(131e-6)
 
-    # Step 10: IDD = I4 + I5 + three 10 uA bias branches = 126 uA
-    assert result.idd == pytest.approx(126e-6)
+
+def test_core_against_hand_calculation(constants):
+    result = seed(read_vector(CASES / "vector_r8.toml"), constants)
+
+    # gm1 = 2 pi 25 MHz 2 pF = 314.2 uS; MR1 carries a quarter of I1, so gm = 78.5 uS
+    # RS = 2 (1 - 1/sqrt(4)) / 78.5 uS = 12.73 kOhm; Iref = 40 uA / 2 / 4 = 5 uA
+    assert result.resistor.ohms == pytest.approx(1 / (2 * math.pi * 25e6 * 2e-12 / 4), rel=1e-6)
+    assert result.iref == pytest.approx(5e-6)
+
+    # l = (12.73 kOhm - heads) / (kOhm per um), within one grid step
+    per_um, head = constants.resistor("res_high_po_0p35")
+    assert result.resistor.l == pytest.approx((result.resistor.ohms - head) / per_um, abs=0.005)
 
 
 def test_mirrors_copy_current_density(constants):
     result = seed(read_vector(CASES / "vector_r8.toml"), constants)
     devices = result.devices
-    assert devices["MB1"].wl / devices["M3"].wl == pytest.approx(10 / 40, rel=1e-6)
+    assert devices["MB1"].wl / devices["M3"].wl == pytest.approx(5 / 40, rel=1e-6)
     assert devices["MB3"].wl / devices["M4"].wl == pytest.approx(10 / 48, rel=1e-6)
+    assert devices["MR1"].wl / devices["M1"].wl == pytest.approx(1 / 4, rel=1e-6)
+    assert devices["MR2"].wl / devices["MR1"].wl == pytest.approx(4, rel=1e-6)
+
+
+def test_fingers_keep_whole_number_ratios(constants):
+    devices = seed(read_vector(CASES / "vector_r8.toml"), constants).devices
+    # M3 : MB1 : MB2 : MB4 = 8 : 1 : 2 : 1 and M4 : MB3 = 24 : 5, each on one finger width
+    tail = [devices[name] for name in ("M3", "MB1", "MB2", "MB4")]
+    assert {round(device.w / device.nf, 6) for device in tail} == {round(tail[0].w / tail[0].nf, 6)}
+    assert [device.nf // tail[1].nf for device in tail] == [8, 1, 2, 1]
+    assert devices["M4"].nf * 5 == devices["MB3"].nf * 24
+    assert devices["MB0"].nf == devices["MRP1"].nf == devices["MB6"].nf
 
 
 def test_gain_rises_with_cascode_length(constants, tmp_path):
     short, long = tmp_path / "short.toml", tmp_path / "long.toml"
-    short.write_text(vector_text().replace("cascode = 1.5", "cascode = 0.5"))
-    long.write_text(vector_text().replace("cascode = 1.5", "cascode = 4.0"))
+    short.write_text(vector_text().replace("pcascode = 1.5", "pcascode = 0.5"))
+    long.write_text(vector_text().replace("pcascode = 1.5", "pcascode = 4.0"))
     assert seed(read_vector(long), constants).gain > seed(read_vector(short), constants).gain
 
 
@@ -135,6 +156,7 @@ def test_committed_sizing_is_the_seed_output(constants):
     text = sizing_text(result, "designs/ota_fc/vector.toml", "data/sky130_square_law.toml")
     assert text == (ROOT / "designs" / "ota_fc" / "sizing.toml").read_text()
     assert [name for name in result.devices] == [device.name for device in OTA_FC]
+    assert result.resistor.name == "RS"
 
 
 # ------------------------------------------------------------------------------
@@ -155,12 +177,12 @@ def test_garbled_vector_fails(tmp_path):
 
 def test_vector_missing_a_key_fails(tmp_path):
     path = tmp_path / "vector.toml"
-    path.write_text(vector_text().replace("ugb_mhz       = 50.0\n", ""))
+    path.write_text(vector_text().replace("ugb_mhz       = 25.0\n", ""))
     with pytest.raises(SeedError):
         read_vector(path)
 
 
-@pytest.mark.parametrize("key, value", [("sr_vus", -20.0), ("cl_pf", 0.0), ("margin_p_v", -0.01), ("vout_max", 1.85)])
+@pytest.mark.parametrize("key, value", [("sr_vus", -20.0), ("cl_pf", 0.0), ("vout_max", 1.85), ("vic_max", 1.80)])
 def test_vector_out_of_range_fails(tmp_path, key, value):
     path = tmp_path / "vector.toml"
     path.write_text(vector_text(**{key: value}))
