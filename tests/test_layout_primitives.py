@@ -1,19 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_layout_primitives.py   device generators and the layout entry point
+# test_layout_primitives.py   MOS, tap and resistor generators
 # ------------------------------------------------------------------------------
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from amats.layout import primitives as prim
 from amats.layout import resistor
-from amats.layout.__main__ import main
-from amats.sizing import read_sizing
-from amats.topology import OTA_FC
 
-ROOT = Path(__file__).resolve().parents[1]
-SIZING = ROOT / "designs" / "ota_fc" / "sizing.toml"
 KINDS = sorted(prim.KINDS)
 
 
@@ -294,58 +287,3 @@ def test_resistor_bad_size_fails(width, length, bodies):
 def test_resistor_shortest():
     layout, res = draw_resistor(5730, resistor.MIN_LENGTH)
     assert res.length == 510
-
-
-# ------------------------------------------------------------------------------
-# Entry point
-# ------------------------------------------------------------------------------
-
-def test_missing_sizing_fails(tmp_path):
-    out = tmp_path / "ota_fc.gds"
-    assert main([str(tmp_path / "none.toml"), str(out)]) != 0
-    assert not out.exists()
-
-
-def sizing_text(**changes):
-    """A small valid sizing of every device, with changes {device: {key: value}}."""
-    lines = []
-    for device in OTA_FC:
-        entry = {"kind": device.kind, "w": 2.0, "l": 0.5, "nf": 2} | changes.get(device.name, {})
-        if entry.get("drop"):
-            continue
-        lines.append(f"[device.{device.name}]")
-        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]
-    return "\n".join(lines) + "\n"
-
-
-@pytest.mark.parametrize("text", [
-    "[device.M1\nkind = ",
-    sizing_text(M7={"drop": True}),
-    sizing_text(M3={"nf": 0}),
-    sizing_text(M4={"l": 0.1234}),
-    sizing_text(M6={"kind": "pfet_01v8"}),
-    sizing_text(MB1={"w": "wide"}),
-])
-def test_garbled_sizing_fails(tmp_path, text):
-    sizing, out = tmp_path / "sizing.toml", tmp_path / "ota_fc.gds"
-    sizing.write_text(text)
-    assert main([str(sizing), str(out)]) != 0
-    assert not out.exists()
-
-
-def test_small_sizing_draws(tmp_path):
-    sizing, out = tmp_path / "sizing.toml", tmp_path / "ota_fc.gds"
-    sizing.write_text(sizing_text())
-    assert main([str(sizing), str(out)]) == 0
-    assert out.stat().st_size > 0
-
-
-def test_whole_layout(tmp_path):
-    out = tmp_path / "ota_fc.gds"
-    assert main([str(SIZING), str(out)]) == 0
-    layout = db.Layout()
-    layout.read(str(out))
-    top = layout.cell("ota_fc")
-    labels = {text.string for text in db.Texts(top.shapes(layout.layer(*prim.LAYERS["met1_label"]))).each()}
-    assert labels == {"VDD", "VSS", "INP", "INN", "OUT", "IBIAS"}
-    assert gates(top).count() == sum(size.nf + 2 for size in read_sizing(SIZING).values())

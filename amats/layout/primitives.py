@@ -32,6 +32,8 @@ LAYERS = {
     "met2":       (69, 20),
     "met2_label": (69, 5),
     "met2_pin":   (69, 16),
+    "via2":       (69, 44),
+    "met3":       (70, 20),
 }
 
 KINDS = {kind: (entry["polarity"], kind.endswith("_lvt")) for kind, entry in DEVICE_KINDS.items()}
