@@ -32,6 +32,11 @@ def layout(args):
     print(f"wrote {args.gds}: {top.name} {box.width():.2f} x {box.height():.2f} um")
 
 
+def rails(args):
+    from amats.layout.rails import check
+    check(args.netlist, args.sizing)
+
+
 def study(args):
     from amats.study import temperature
     temperature(args.netlist)
@@ -60,6 +65,11 @@ def parser():
     command.add_argument("sizing")
     command.add_argument("gds")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("rails", help="supply drop between matched halves of an rc-extracted netlist")
+    command.add_argument("netlist")
+    command.add_argument("sizing")
+    command.set_defaults(run=rails)
 
     command = commands.add_parser("study", help="short simulation studies outside CI")
     command.add_argument("study", choices=["temperature"])
