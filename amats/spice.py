@@ -114,16 +114,21 @@ def corner_header(corner):
              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
     switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
                 ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    return "\n".join([*switches, *[f".include {folder / name}" for name in files],
-                      f".temp {corner.temp}", f".param vdd={corner.vdd} vcm={corner.vcm}"])
+    return "\n".join([*switches, *[f".include {folder / name}" for name in files], f".temp {corner.temp}"])
+
+
+def corner_params(corner):
+    return f".param vdd={corner.vdd} vcm={corner.vcm}"
 
 
 def bench_text(deck_path, corner, netlist_path):
-    # The deck's own .lib, .include of the cell and defaults give way to the corner.
+    # As in the sign-off, the deck's own models and cells are dropped and the
+    # corner's parameters follow the deck's defaults, so that they win.
     lines = Path(deck_path).read_text().splitlines()
     body = [line for line in lines[1:]
-            if not re.match(r"(?i)^\s*\.(lib|include|param|end)\b", line)]
-    return "\n".join([lines[0], corner_header(corner), f".include {Path(netlist_path).resolve()}", *body, ".end", ""])
+            if not re.match(r"(?i)^\s*\.(lib|include|end)\b", line)]
+    return "\n".join([lines[0], corner_header(corner), ".option klu", f".include {Path(netlist_path).resolve()}",
+                      *body, corner_params(corner), ".end", ""])
 
 
 def run_bench(deck_path, corner=TT, netlist_path="cells/ota_fc.spice"):

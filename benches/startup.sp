@@ -2,40 +2,39 @@
 *------------------------------------------------------------------------------
 * startup.sp        core current after a fast and a slow supply ramp
 *------------------------------------------------------------------------------
-* Three copies of the block: Xref on a steady supply gives the operating
-* point, Xfast and Xslow see the supply ramped from 0 V in 1 us and in 1 ms.
-* The current of the core is read as the voltage on RS, which is linear in
-* it. The nodeset puts Xref in the conducting state, so a block whose
-* start-up fails is compared with the state that it should have reached.
+* The operating point at the steady supply is the reference; then the supply
+* ramps from 0 V in 1 us and, after a reset, in 1 ms. The input follows the
+* supply at the ratio VCM/VDD. The core's current is read as the voltage on
+* RS, which is linear in it. The nodeset puts the operating point in the
+* conducting state, so a block whose start-up fails is compared with the
+* state that it should have reached.
 
-.param vdd=1.8 vcm=0.95
+.param vdd=1.8 vcm=0.95 ramp=1u
 
-Xref   vref  0 inpr  outr  outr  ota_fc
-Xfast  vfast 0 inpf  outf  outf  ota_fc
-Xslow  vslow 0 inps  outs  outs  ota_fc
-Vref   vref  0    {vdd}
-Vfast  vfast 0    pwl(0 0 1u {vdd})
-Vslow  vslow 0    pwl(0 0 1m {vdd})
-Vinr   inpr  0    {vcm}
-Vinf   inpf  0    pwl(0 0 1u {vcm})
-Vins   inps  0    pwl(0 0 1m {vcm})
-Cr     outr  0    2p
-Cf     outf  0    2p
-Cs     outs  0    2p
-.nodeset v(xref.vgn)=0.6
+Xdut vdd 0 inp out out ota_fc
+Vdd    vdd   0    dc {vdd} pwl(0 0 {ramp} {vdd})
+Ein    inp   0    vdd 0 {vcm/vdd}
+Cload  out   0    2p
+.nodeset v(xdut.vgn)=0.6
 
 .control
 set noaskquit
-tran 0.2u 1.2m
-meas tran rs_ref  find v(xref.rs)  at=1.2m
-meas tran rs_fast find v(xfast.rs) at=0.2m
-meas tran rs_slow find v(xslow.rs) at=1.2m
-let startup_fast_pct = 100*abs(rs_fast/rs_ref - 1)
-let startup_slow_pct = 100*abs(rs_slow/rs_ref - 1)
+op
+let rs_op = v(xdut.rs)
+tran 1u 0.2m
+meas tran rs_fast find v(xdut.rs) at=0.2m
+alterparam ramp=1m
+reset
+tran 10u 1.2m
+meas tran rs_slow find v(xdut.rs) at=1.2m
+let startup_fast_pct = 100*abs(tran1.rs_fast/op1.rs_op - 1)
+let startup_slow_pct = 100*abs(rs_slow/op1.rs_op - 1)
 let iref_error_pct = startup_fast_pct
 if startup_slow_pct > startup_fast_pct
   let iref_error_pct = startup_slow_pct
 end
+let rs_ref = op1.rs_op
+print rs_ref
 print startup_fast_pct
 print startup_slow_pct
 print iref_error_pct

@@ -10,7 +10,7 @@ from amats.limits import spec_row
 from amats.process import load_constants
 from amats.sizing import read_sizing
 from amats.topology import OTA_FC
-from amats.spice import (SimulationError, TT, bench_text, corner_header, corners_from_limits, operating_point,
+from amats.spice import (SimulationError, TT, bench_text, corner_header, corner_params, corners_from_limits, operating_point,
                          printed_values, run_bench, run_ngspice)
 from amats.study import spread_ratio, temperature_spread
 
@@ -97,7 +97,9 @@ def test_ac_prints_one_ugb_at_ss_hot():
 def test_bench_takes_the_corner():
     text = bench_text(ROOT / "benches" / "op.sp", TT, NETLIST)
     assert text.splitlines()[0] == "* ota_fc op testbench"
-    assert ".include" in text and text.count(".param vdd=") == 1 and ".temp 27" in text
+    params = [line for line in text.splitlines() if line.startswith(".param vdd=")]
+    assert ".include" in text and ".temp 27" in text
+    assert params[-1] == corner_params(TT) and text.rindex(params[-1]) > text.index("Xdut")
     assert "parameters_res_nom" in text
 
 
@@ -169,6 +171,7 @@ def test_tian_probe_against_a_broken_loop(ac_tt):
     text = "\n".join([
         "* ota_fc loop broken by an inductor",
         corner_header(TT),
+        corner_params(TT),
         f".include {NETLIST}",
         "Xdut vdd 0 inp inn out ota_fc",
         "Vdd vdd 0 {vdd}",
