@@ -7,7 +7,7 @@ AMATS  := $(VENV)/bin/amats
 SIZING := designs/ota_fc/sizing.toml
 TABLE  := build/signoff/ota_fc/spec/table.md
 
-.PHONY: build test ota deps schematic layout netlist extract seed study clean
+.PHONY: build test ota deps schematic layout rails netlist extract seed study clean
 
 build: deps schematic layout
 
@@ -24,8 +24,14 @@ schematic: deps
 layout: deps
 	$(AMATS) layout $(SIZING) build/gds/ota_fc.gds
 
+# The rail check reads the rc netlist that signoff extract writes from the layout.
+rails: build
+	signoff extract signoff/ota_fc.toml
+	$(AMATS) rails build/extracted/ota_fc.spice $(SIZING)
+
 test: build
 	$(VENV)/bin/python -m pytest -q tests
+	$(MAKE) --no-print-directory rails
 	signoff run signoff/ota_fc.toml
 
 # The table is printed whatever the verdict, and the run's exit status is kept.

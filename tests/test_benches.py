@@ -196,3 +196,15 @@ def test_tian_probe_against_a_broken_loop(ac_tt):
     assert 1.0 < broken["ugb_hz"] / 1e6 / ac_tt["ugb_mhz"] < 1.15
     assert 180 + broken["ph_ugb"] == pytest.approx(ac_tt["pm_deg"], abs=2.0)
     assert broken["dc_db"] == pytest.approx(ac_tt["dc_gain_db"], abs=0.5)
+
+
+def test_startup_bench_sees_a_dead_core(tmp_path):
+    # With the pull-down MST1 taken out of a copy of the schematic, the core
+    # stays in its zero-current state at ss_cold after both ramps.
+    netlist = tmp_path / "ota_fc.spice"
+    netlist.write_text("".join(line for line in NETLIST.read_text().splitlines(keepends=True)
+                               if not line.startswith("XMST1 ")))
+    corner = {corner.name: corner for corner in corners_from_limits(LIMITS)}["ss_cold"]
+    figures = run_bench(ROOT / "benches" / "startup.sp", corner, netlist)
+    assert figures["iref_error_pct"] > 90
+    assert run_bench(ROOT / "benches" / "startup.sp", corner, NETLIST)["iref_error_pct"] < 1

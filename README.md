@@ -2,12 +2,24 @@
 
 AMATS sizes, lays out and signs off analog blocks on SKY130. Its first block
 is `ota_fc`, a 1.8 V folded-cascode OTA with an nfet_01v8 input pair that
-drives 2 pF. The seed sizing follows the folded-cascode design procedure of
-Performance Analysis of new Swarm Intelligence based Algorithms in
-optimizing the design of CMOS Folded Cascode OPAMP and Comparator Circuits
-(Sec. 3, part II) with square-law constants fitted to the SKY130 models.
-The schematic netlist, the layout and the sign-off are built from the
-committed sizing in `designs/ota_fc/`.
+drives 2 pF. The block makes its own bias in a constant-gm core whose only
+resistor, RS, is a res_high_po body, so the input pair's gm and the
+unity-gain bandwidth follow 1/RS and hold over temperature. A start-up
+circuit pulls the core out of its zero-current state. The seed sizing
+follows the folded-cascode design procedure of Performance Analysis of new
+Swarm Intelligence based Algorithms in optimizing the design of CMOS Folded
+Cascode OPAMP and Comparator Circuits (Sec. 3, part II) with square-law
+constants fitted to the SKY130 models. The schematic netlist, the layout and
+the sign-off are built from the committed sizing in `designs/ota_fc/`.
+
+The block has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | ground | the only substrate tie |
+| INP, INN | input | non-inverting and inverting inputs, 0.90 V to 1.15 V |
+| OUT | output | single-ended output, 2 pF load |
 
 ## 1. Commands
 
@@ -18,7 +30,7 @@ Python packages into it with pip, and builds the netlist and layout.
 | Command | What it does |
 |---|---|
 | `make ota` | the main job: `signoff run signoff/ota_fc.toml`, then the specification table |
-| `make test` | pytest, then `signoff run signoff/ota_fc.toml` |
+| `make test` | pytest, the rail check (`make rails`), then `signoff run signoff/ota_fc.toml` |
 
 CI runs `bash .ci/run`, which calls `make test` and prints the sign-off
 verdict and `signoff/pending`. Every make target runs Python and the `amats`
@@ -78,7 +90,8 @@ concerned, and the command exits with status 1.
 | `amats netlist` | `make netlist` | `cells/ota_fc.spice` |
 | `amats netlist` | `make build` | `build/cells/ota_fc.spice` |
 | `amats layout` | `make build`, `make layout` | `build/gds/ota_fc.gds` |
-| `amats study review-cases` | `make study` | no file (the review-case figures are printed) |
+| `amats study temperature` | `make study` | no file (UGB at tt from -40 C to 125 C and its ratio are printed) |
+| `amats rails` | `make rails` | no file (the supply drop between matched halves of the rc-extracted netlist is printed; over 0.1 mV at the input it fails) |
 
 The first three files are generated and committed with their generators.
 `make build` writes the netlist into `build/` only. The sign-off's rebuilt
