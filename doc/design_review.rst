@@ -25,7 +25,8 @@ with that step.
      - The ac bench printed ``ugb_mhz`` at every trim code, so the 20 MHz row
        failed at codes 000 to 010 at ss_hot in every trimmable design.
      - high
-     - The ac bench prints ``ugb_mhz`` once. In v0 it is the only code (100).
+     - The ac bench prints ``ugb_mhz`` once. Until the trim DAC exists it
+       is the only setting (code 100).
        The other codes' bandwidth gets names that no row reads in step 4.
      - ``tests/test_benches.py::test_ac_prints_one_ugb_at_ss_hot``. The
        penalty case with 15 MHz at 000 and 23 MHz at 100 comes with the
@@ -48,10 +49,10 @@ with that step.
        power-up code.
      - high
      - Not built yet. N0 and the DAC unit become variables of the core's
-       search in step 4. The v0 core was sized with its power-up bandwidth
-       above the 22 MHz guard at ss_hot.
-     - The ac bench at ss_hot: 23.9 MHz after extraction in the sign-off
-       run of section 3. The trim-sizing case comes in step 4.
+       search in step 4. v1 was sized with its power-up bandwidth above the
+       22 MHz guard at ss_hot after extraction.
+     - The ac bench at ss_hot: 22.3 MHz after extraction in the sign-off
+       run of section 6. The trim-sizing case comes in step 4.
    * - R4
      - The calibration measures through a reversed decoder and can still
        trim into the window.
@@ -87,12 +88,13 @@ with that step.
      - Step 8 read as an assignment gives (W/L)5 = 1.3 where step 3 needs
        about 38.
      - medium
-     - ``amats.seed.folded_cascode`` keeps the larger of steps 3 and 8.
-     - ``tests/test_seed.py::test_step8_does_not_overwrite_step3`` and
-       ``test_step8_binds_when_it_is_larger``. The review's figure of
-       38 +- 1 is a listed miss, ``test_r8_review_figure``. With the fitted
-       K' of 52.9 uA/V^2 at L = 2 um, SR = 20 V/us and VDD = 1.8 V, step 3
-       gives 35.9.
+     - ``amats.seed.folded_cascode`` keeps the larger of the source
+       overdrive's W/L (step 3 in the reference's reading) and step 8.
+     - ``tests/test_seed.py::test_step8_does_not_overwrite_the_source_overdrive``
+       and ``test_step8_binds_when_it_is_larger``. The review's figure of
+       38 +- 1 is a listed miss, ``test_r8_review_figure`` and the pending
+       row ``plan:miss:r8_figure``. With the fitted K' of 52.9 uA/V^2 at
+       L = 2 um, SR = 20 V/us and VDD = 1.8 V, step 3 gives 35.9.
    * - R9
      - The population budget was measured on a two-device netlist.
      - medium
@@ -122,8 +124,11 @@ with that step.
 ==================================
 
 Two more cases were found by reading the plan. Each was checked with the
-shortest simulation that shows it, on the v0 schematic netlist. The figures
-below come from ``make study`` (``amats study review-cases``).
+shortest simulation that shows it, on the v0 schematic netlist. The v0
+figures below came from the review-case study of v0, which emulated the
+trim codes by scaling IBIAS. v1 has no IBIAS pin, and its study
+(``make study``, ``amats study temperature``) prints the bandwidth over
+temperature only.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -134,7 +139,7 @@ below come from ``make study`` (``amats study review-cases``).
      - Severity
      - Fix
      - Covered by
-   * - C1
+   * - Case 1
      - A code trimmed once at 27 C leaves the 25 MHz +-10 % window at -40 C
        and 125 C, while both trim rows recalibrate at each corner and pass.
        The case holds for v0. At tt with IBIAS at 10 uA, the ac bench gives
@@ -142,13 +147,14 @@ below come from ``make study`` (``amats study review-cases``).
        spread of 1.37 is wider than the window's 1.22, so a part set to
        25 MHz at 27 C reads 28.4 MHz cold and 20.8 MHz hot.
      - high
-     - Open. Either the bias compensates gm over temperature, or the pin
-       table and datasheet must state that the code is recalibrated at the
-       operating temperature. The trim bench must add a run that keeps the
-       27 C code at -40 C and 125 C. Both belong to step 4, and the first
-       changes the architecture, so it needs a review of its own first.
-     - The pending row ``plan:case:trim_held_over_temperature``.
-   * - C2
+     - The bias of v1 comes from the constant-gm core of the revised plan,
+       which was reviewed before it was built (section 5). ``make study``
+       on v1 gives 26.21 MHz at -40 C, 26.54 MHz at 27 C and 26.21 MHz at
+       125 C at tt and 1.8 V, a ratio of 1.013 against the window's 1.222.
+       The held-code run of the trim bench comes with the trim DAC.
+     - ``tests/test_benches.py::test_temperature_study_against_the_bench``
+       and the pending row ``plan:spec:ugb_trim_held``.
+   * - Case 2
      - The sizer judges the trim window at codes 000, 100 and 111 only, and
        can reject a design that some other code brings into the window.
        The case holds for v0. With the trim emulated by scaling IBIAS by
@@ -216,3 +222,240 @@ against the schematic.
      - 31.52
      - 64.01
      - 129.22
+
+4. Review of the landed v0
+==========================
+
+ota_fc v0 was examined after it landed (the plan's design review, Sec. 3,
+findings V1 to V5). The failing cases below are those of that review and
+of the repairs that followed it. v1 mends each of them or lists it as a
+miss.
+
+.. list-table:: Findings on v0
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss_hot the buffer's gain was 59.4 dB at 1.05 V out and 48.3 dB
+       at 1.15 V, where M7 had 10 mV of margin, inside the slew row's
+       0.90 V to 1.15 V step. The seed put the ceiling at 1.055 V.
+     - high
+     - M5 and M7 are widened to W/L of 336 (M5 at L = 2 um, M7 at
+       L = 1 um), so that VDSAT stays near 0.09 V at 125 C, and the VCP
+       diode MB5 is sized to share the 0.47 V left at 1.62 V between them.
+       The vector's input and output ranges (0.90 V to 1.15 V) are those
+       of the benches.
+     - The rows ``dc_gain_range`` (60 dB at 0.90 V and 1.15 V) and
+       ``sat_margin``: 63.7 dB and 119 mV on M7 at ss_hot and 1.15 V after
+       extraction (section 6).
+   * - V2
+     - The vector set a zero margin on the NMOS sources: +63 mV on
+       M10/M11, +67 mV on M4/M5, +25 mV on M3 at 0.90 V input. I4/I3 was
+       1.03 at ss_cold against 1.2.
+     - high
+     - Every device of the signal and bias paths keeps 100 mV of simulated
+       VDS - VDSAT at both ends of the input range at every corner. I4/I3
+       is set by whole finger counts (M4 : MB3 = 24 : 5 with MB2 twice MB1).
+     - The ``sat_margin`` row, measured by ``amats.satmargin`` after the op
+       bench: 111 mV worst (M8, ff_hot, 1.15 V).
+       ``tests/test_satmargin.py`` holds the script against the operating
+       point and against missing or garbled input.
+   * - V3
+     - The end dummies sat on their own diffusion islands with source and
+       drain joined (36 Magic warnings), and the outer fingers still ended
+       at a diffusion edge.
+     - medium
+     - Each end dummy is one more finger on the device's diffusion at the
+       inner pitch. Its gate is tied to the net of the column it shares,
+       not to the off rail, because the sign-off's LVS drops a device only
+       when drain, gate and source share a net. The dummy is off at
+       VGS = 0. Magic still warns twice per device (54 warnings), for any
+       transistor whose drain and source are one node.
+     - The dummy tests of ``tests/test_layout_primitives.py``, and the
+       pending rows ``plan:miss:dummy_gate_on_rail`` and
+       ``plan:miss:dummy_warnings``.
+   * - V4
+     - Sign-off extracted capacitance only. About 7.5 Ohm of rail between
+       M4 and M5 gave roughly 0.4 mV input-referred at 50 uA (a hand
+       estimate).
+     - medium
+     - ``parasitics = "rc"``, every rail strapped on met2, M4 and M5 placed
+       back to back on one VDD rail. ``amats rails`` runs an operating point
+       of the rc netlist and refers the source-node differences of each
+       matched pair to the input: 28.7 uV on M1/M2, 1.2 uV on M10/M11 and
+       0.2 uV on M4/M5 (``make rails`` on the commit of section 6).
+     - ``make rails`` in ``make test`` fails at 100 uV or more;
+       ``tests/test_layout_ota.py`` holds its arithmetic. A second
+       calculation of the drop is a listed miss,
+       ``plan:miss:rails_second_calculation``.
+   * - V5a
+     - ``make seed`` crashed (a string where a path was expected).
+     - medium
+     - ``load_constants`` takes either.
+     - ``tests/test_cli.py::test_seed_of_the_committed_vector``.
+   * - V5b
+     - The test that the committed netlist is current compared the file
+       with itself, because ``make test`` rebuilt it first.
+     - medium
+     - ``make build`` writes ``build/cells/ota_fc.spice``, the sign-off's
+       ``[[rebuilt]]`` holds the committed copy equal to it, and the test
+       writes into a temporary folder.
+     - The rebuilt check and
+       ``tests/test_netlist.py::test_committed_netlist_is_current``.
+   * - V5c
+     - The cascode-width fault's comment said M9 goes into triode; it is
+       M11.
+     - low
+     - The comment names M11 (VDS 87 mV against VDSAT 175 mV at tt) and
+       the gain it leaves (45 dB at tt, 42 dB at ss_hot on the schematic).
+     - The fault entry ``cascode_width_cut`` against ``spec:dc_gain``.
+   * - V5d
+     - Tests and the study typed limits again (45 to 90 deg against the
+       60 deg row, an unexplained 6 % window).
+     - low
+     - ``amats.limits`` reads every bound from the limits file.
+     - ``tests/test_limits.py`` and the bench tests.
+   * - V5e
+     - Every bad input ended in a traceback; per-device errors omitted the
+       file.
+     - low
+     - One ``amats`` command with one error handler printing
+       ``amats: FILE: message``.
+     - ``tests/test_cli.py``.
+   * - V5f
+     - The decks named the kit's install path.
+     - low
+     - The decks carry no models or cells; ``signoff sim`` supplies them
+       for a standalone run.
+     - ``tests/test_netlist.py::test_no_committed_file_names_an_install_path``.
+
+5. The constant-gm core as built
+================================
+
+The plan's core review (its Sec. 4, findings C1 to C5) is tracked below
+against v1. The trim DAC is not built yet, so every figure is at the
+power-up setting.
+
+.. list-table:: Core findings against v1
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - State in v1
+     - Covered by
+   * - C1
+     - Slew at code 000 against the window at code 000.
+     - high
+     - Not built yet. The slew bench comes in step 2 and the codes in
+       step 4.
+     - The pending rows ``ota_fc:spec:slew_rise`` and ``slew_fall``.
+   * - C2
+     - Supply current at ff_hot and code 111, and legs wider than the
+       core's unit drifting over temperature.
+     - high
+     - MB0 and MB6 are four unit devices each of the core mirror's unit
+       (2 um by 2 um pfet_01v8_lvt), the same as MRP1 and MRP2. Supply
+       current at the power-up setting is 200.6 uA at ff_hot after
+       extraction.
+     - The ``supply_current`` row and
+       ``tests/test_seed.py::test_fingers_keep_whole_number_ratios``.
+   * - C3
+     - Sizing corners miss the binding cases.
+     - high
+     - Not built yet (the sizer, step 3). v1 was tuned on all seven
+       corners at 0.90 V, 0.95 V and 1.15 V.
+     - The sign-off of section 6.
+   * - C4
+     - Trim step against the held drift.
+     - medium
+     - Not built yet (step 4). The held drift of v1 is small: 26.21 MHz,
+       26.54 MHz and 26.21 MHz at -40 C, 27 C and 125 C at tt.
+     - ``make study`` and the pending row ``plan:spec:ugb_trim_held``.
+   * - C5
+     - A stacked-diode cascode on the core left MR2 in triode.
+     - medium
+     - The core has no cascode. Its devices are held by ``sat_margin``:
+       the least margin is never on a core device at any corner.
+     - The ``sat_margin`` row.
+
+6. Sign-off run of v1
+=====================
+
+The figures below come from ``bash .ci/run`` on a clean clone of commit
+627bfa4 (``signoff run signoff/ota_fc.toml``, written to
+``build/signoff/ota_fc/spec/values.csv``, and each op run's ``post.log``
+for the device that holds the least margin). They are simulated on the
+rc-extracted layout at the power-up setting. The gain at 0.95 V is the
+``dc_gain`` row; 0.90 V and 1.15 V are the ``dc_gain_range`` row.
+
+.. list-table:: Rows after extraction
+   :header-rows: 1
+
+   * - Corner
+     - dc_gain_db 0.95 / 0.90 / 1.15 V
+     - ugb_mhz
+     - pm_deg
+     - idd_ua
+     - sat_margin_mv (device)
+     - startup %
+   * - tt
+     - 70.87 / 70.83 / 70.39
+     - 25.93
+     - 66.51
+     - 134.8
+     - 152.4 (M10)
+     - 0.011
+   * - ss_cold
+     - 68.46 / 68.56 / 67.14
+     - 21.92
+     - 67.06
+     - 93.9
+     - 112.4 (M5)
+     - 0.007
+   * - ss_hot
+     - 69.38 / 69.55 / 63.67
+     - 22.34
+     - 65.81
+     - 142.7
+     - 119.0 (M7)
+     - 0.012
+   * - ff_cold
+     - 71.11 / 71.04 / 71.11
+     - 30.46
+     - 67.86
+     - 139.3
+     - 117.3 (M10)
+     - 0.008
+   * - ff_hot
+     - 71.50 / 71.12 / 71.80
+     - 29.93
+     - 64.86
+     - 200.6
+     - 111.5 (M8)
+     - 0.010
+   * - sf
+     - 69.87 / 69.86 / 69.40
+     - 25.60
+     - 66.29
+     - 132.2
+     - 136.0 (M5)
+     - 0.006
+   * - fs
+     - 71.85 / 71.79 / 71.30
+     - 26.30
+     - 66.50
+     - 137.8
+     - 138.0 (M3)
+     - 0.004
+
+The margin column is the least of the two input levels. Extraction costs
+about 6 deg of phase margin and 8 % of bandwidth against the schematic,
+mostly from the drain junctions of the wide M7 and M9 on OUT, which the
+schematic netlist does not model.

@@ -177,3 +177,16 @@ def test_make_runs_python_from_the_venv(target):
     assert lines
     for line in lines:
         assert line.startswith("build/venv/bin/"), line
+
+
+def test_no_committed_file_names_an_install_path():
+    # The kit and the tools are found at run time through $PDK_ROOT and PATH
+    pattern = re.compile("(?<![\\w$.])/(" + "|".join(["opt", "root", "work", "home", "usr/local"]) + ")/")
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    assert files
+    for name in files:
+        path = ROOT / name
+        if path.suffix in (".gds", ".png") or path.name == "test_netlist.py":
+            continue
+        text = path.read_text(errors="replace")
+        assert not pattern.search(text), f"{name}: {pattern.search(text)[0]}"
