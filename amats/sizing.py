@@ -78,6 +78,20 @@ def check_resistor(size, path):
         raise SizingError(f"{path}: {size.name}: body length is off the {GRID} um grid")
 
 
+def _entry(path, table, device, build, check):
+    entry = table.get(device.name)
+    if not isinstance(entry, dict):
+        raise SizingError(f"{path}: device {device.name} is missing")
+    try:
+        size = build(entry)
+    except KeyError as error:
+        raise SizingError(f"{path}: {device.name} lacks {error}") from error
+    if size.kind != device.kind:
+        raise SizingError(f"{path}: {device.name} is {size.kind}, the topology has {device.kind}")
+    check(size, path)
+    return size
+
+
 def read_sizing(path):
     data = read_toml(path, SizingError, "sizing")
     table = data.get("device")
@@ -85,29 +99,11 @@ def read_sizing(path):
         raise SizingError(f"{path}: no [device.*] tables")
     sizes = {}
     for device in OTA_FC:
-        entry = table.get(device.name)
-        if not isinstance(entry, dict):
-            raise SizingError(f"{path}: device {device.name} is missing")
-        try:
-            size = Size(device.name, entry["kind"], entry["w"], entry["l"], entry["nf"])
-        except KeyError as error:
-            raise SizingError(f"{path}: {device.name} lacks {error}") from error
-        if size.kind != device.kind:
-            raise SizingError(f"{path}: {device.name} is {size.kind}, the topology has {device.kind}")
-        check_size(size, path)
-        sizes[device.name] = size
+        sizes[device.name] = _entry(path, table, device, lambda entry, name=device.name: Size(
+            name, entry["kind"], entry["w"], entry["l"], entry["nf"]), check_size)
     for resistor in RESISTORS:
-        entry = table.get(resistor.name)
-        if not isinstance(entry, dict):
-            raise SizingError(f"{path}: device {resistor.name} is missing")
-        try:
-            size = ResistorSize(resistor.name, entry["kind"], entry["l"], entry.get("bodies", 1))
-        except KeyError as error:
-            raise SizingError(f"{path}: {resistor.name} lacks {error}") from error
-        if size.kind != resistor.kind:
-            raise SizingError(f"{path}: {resistor.name} is {size.kind}, the topology has {resistor.kind}")
-        check_resistor(size, path)
-        sizes[resistor.name] = size
+        sizes[resistor.name] = _entry(path, table, resistor, lambda entry, name=resistor.name: ResistorSize(
+            name, entry["kind"], entry["l"], entry.get("bodies", 1)), check_resistor)
     extra = set(table) - set(sizes)
     if extra:
         raise SizingError(f"{path}: devices not in the topology: {sorted(extra)}")
