@@ -6,9 +6,10 @@
 # simulated (cells.spice) and the device table that `show` printed into
 # run.log, and prints the smallest |VDS| - |VDSAT| over the devices of the
 # signal and bias paths in mV, with the device that holds it. The start-up
-# and the dummies are left out. Devices are found by their terminal nets,
-# because the extracted netlist renumbers them. Only the standard library is
-# used, because the sign-off runs it with the plain python3.
+# and the dummies (drain, gate and source on one net) are left out. Devices
+# are found by their terminal nets, because the extracted netlist renumbers
+# them. Only the standard library is used, because the sign-off runs it with
+# the plain python3.
 import os
 import re
 import sys
@@ -111,9 +112,10 @@ def schematic_name(terminals):
 
 
 def judged(terminals):
+    """False for the start-up and for dummies, whose drain, gate and source share one net."""
     if {terminals.drain, terminals.gate, terminals.source} & set(START_UP_NETS):
         return False
-    return terminals.drain != terminals.source
+    return len({terminals.drain, terminals.gate, terminals.source}) > 1
 
 
 def smallest_margin(netlist_text, show_text):
@@ -123,6 +125,10 @@ def smallest_margin(netlist_text, show_text):
     missing = sorted(set(devices) - set(table))
     if missing:
         raise MarginError(f"the show table lacks {len(missing)} devices of the netlist, such as {missing[0]}")
+    unknown = sorted(set(table) - set(devices))
+    if unknown:
+        raise MarginError(f"the show table holds {len(unknown)} devices that are not MOS devices of the cell, "
+                          f"such as {unknown[0]}")
     margins = [(abs(table[name]["vds"]) - abs(table[name]["vdsat"]), name, terminals)
                for name, terminals in devices.items() if judged(terminals)]
     if not margins:
@@ -142,9 +148,12 @@ def main():
     except (OSError, MarginError) as error:
         print(f"sat_margin: {error}", file=sys.stderr)
         return 1
-    name = schematic_name(terminals) or instance
+    name = schematic_name(terminals)
+    if name:
+        terminals = next(device for device in OTA_FC if device.name == name)
     print(f"{FIGURE} = {margin * 1e3:.2f}")
-    print(f"sat_margin_device {name} (drain {terminals.drain}, gate {terminals.gate}, source {terminals.source})")
+    print(f"sat_margin_device {name or instance} "
+          f"(drain {terminals.drain}, gate {terminals.gate}, source {terminals.source})")
     return 0
 
 

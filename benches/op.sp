@@ -3,7 +3,7 @@
 * op.sp             supply current and saturation margins of ota_fc
 *------------------------------------------------------------------------------
 * The block makes its own bias, so idd_ua counts every current into VDD.
-* The device table printed by show is read by benches/sat_margin.py, which
+* The device table printed by show is read by the post script amats.satmargin, which
 * prints the smallest saturation margin and names its device.
 
 .param vdd=1.8 vcm=0.95

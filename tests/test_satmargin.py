@@ -55,9 +55,23 @@ def test_least_margin_in_both_orders(margins, instance):
 
 
 def test_start_up_and_dummies_are_left_out():
-    # X2 drives the start-up net and X3 has drain on source; both sit near zero margin
+    # X2 drives the start-up net and X3 has drain, gate and source on f2; both sit near zero margin
     margin, name, _ = smallest_margin(NETLIST, show((0.3, 0.3)))
     assert name in ("x0", "x1") and margin == pytest.approx(0.3, abs=1e-6)
+
+
+def test_device_shorted_drain_to_source_is_judged():
+    # Drain on source with the gate elsewhere is no dummy: its margin counts
+    netlist = NETLIST.replace("X3 f2 f2 f2 VDD", "X3 f2 vbp f2 VDD")
+    margin, name, _ = smallest_margin(netlist, show((0.3, 0.3)))
+    assert name == "x3" and margin == pytest.approx(-0.09, abs=1e-6)
+
+
+def test_device_outside_the_cell_fails():
+    # A device that show lists but the cell does not hold, as in a child subcircuit
+    netlist = NETLIST.replace("X3 f2 f2 f2 VDD sky130_fd_pr__pfet_01v8 w=5 l=2\n", "")
+    with pytest.raises(MarginError):
+        smallest_margin(netlist, show((0.3, 0.3)))
 
 
 def test_device_named_by_terminal_nets():
@@ -135,3 +149,13 @@ def test_margin_against_the_operating_point():
     log = run_ngspice(bench_text(ROOT / "benches" / "op.sp", TT, netlist))
     margin, _, _ = smallest_margin(netlist.read_text(), log)
     assert margin == pytest.approx(by_hand, abs=1e-4)
+
+
+def test_script_prints_the_figure_and_the_schematic_device(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "run.log").write_text(show((0.120, 0.080)))
+    result = subprocess.run([sys.executable, "-m", "amats.satmargin"], cwd=ROOT,
+                            env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["sat_margin_mv = 80.00",
+                                          "sat_margin_device M5 (drain f2, gate vbp, source VDD)"]

@@ -23,7 +23,11 @@
 # the length and current density of M1, so gm of MR1 is gm1 * Iref / I1,
 # and the strong-inversion relation gm = 2 (1 - 1/sqrt(K)) / RS gives RS.
 # In weak inversion the same core gives gm = ln(K) / RS, 39 % more at
-# K = 4, so the simulated bandwidth lies above the vector's ugb_mhz.
+# K = 4. The pair runs in moderate inversion and the load carries wiring and
+# junction capacitance besides CL, so the simulated bandwidth lands near the
+# vector's ugb_mhz (28.2 MHz at tt on the schematic against 29.4 MHz for v1).
+# The core's current follows from RS and MR1 in the simulator, not from
+# sr_vus; the seed's currents are targets.
 import math
 from dataclasses import dataclass, field
 from fractions import Fraction
