@@ -459,3 +459,111 @@ The margin column is the least of the two input levels. Extraction costs
 about 6 deg of phase margin and 8 % of bandwidth against the schematic,
 mostly from the drain junctions of the wide M7 and M9 on OUT, which the
 schematic netlist does not model.
+
+7. Review of the v1 change
+==========================
+
+The v1 change to the plan's seed model (overdrive inputs and the core sized
+from gm), the bias network, the start-up and its bench, the saturation
+check and the dummies was given to one fresh reviewer with only the
+requirements and the plan. The reviewer worked by reading, hand
+calculation and small ngspice runs on the schematic and extracted
+netlists, at commit 6d867bd. Its failing cases are below.
+
+.. list-table:: Findings on the v1 change
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With MST1 removed, the extracted layout still starts at every
+       corner (0.001 % to 0.034 %); only the schematic stays dead, and only
+       at ss_cold.
+     - high
+     - The fault entry is a listed miss, and a start-up fault that the
+       layout does fail was added (F6). The core is not weakened to catch
+       it.
+     - ``plan:miss:startup_removed_fault`` and
+       ``tests/test_benches.py::test_startup_bench_sees_a_dead_core``.
+   * - F2
+     - The first start-up bench held three copies of the block and took
+       over 11 minutes a corner on the rc netlist, about 40 minutes for
+       one bench on two cores.
+     - high
+     - One copy, the operating point as reference, a reset between the
+       ramps, and the KLU solver for every run (13 s to 30 s a corner).
+     - The CI time printed by ``.ci/run``.
+   * - F3
+     - Emulating trim code 111 (+14 % and +21 % bias) lowers M7's margin
+       at ss_hot and 1.15 V to 106.7 mV and 100.1 mV; with the VCN leg
+       scaled too, M8 at ff_hot falls to 66 mV. VSD5 rises 84 mV from
+       ss_cold to ss_hot against 25 mV of M5's VDSAT.
+     - medium
+     - Open until the trim DAC (step 4). The trim step must hold the
+       headroom at code 111, and a replica bias for VCP (a pfet_01v8 copy
+       of M5 under an lvt diode at M7's density) is the reviewer's
+       proposal.
+     - The pending row ``plan:case:headroom_code_111``.
+   * - F4
+     - The seed takes its currents from sr_vus, while the simulator sets
+       them from RS and MR1: I3 is 28.1 uA at ss_cold against the seed's
+       40 uA. The reviewer's slew run gave 12.1 V/us rising and 11.3 V/us
+       falling at ss_cold against the 10 V/us row and the plan's 11 V/us
+       guard.
+     - medium
+     - Iref from RS and MR1's fitted gm/ID, with the slew rate as a
+       prediction, when the seed is held against the operating point in
+       step 2. The seed's comment now says that its currents are targets.
+     - The pending row ``plan:case:seed_core_current``.
+   * - F5
+     - The seed against the operating point is not built, and would fail:
+       gm of MR2 is predicted 2.95 times the simulated value at tt, M1's
+       1.64 times, and the margins of M10 and M11 at ss_hot lie outside
+       the plan's 100 mV band. The seed's comment claimed the simulated
+       bandwidth above the vector's.
+     - medium
+     - The comparison comes in step 2 (``amats check-seed``). The comment
+       now gives the simulated and the vector's bandwidth.
+     - The pending row ``plan:check:seed_against_op``.
+   * - F6
+     - The start-up row compares the block with itself: with MST4 shrunk
+       to 0.42 um by 4 um, st stays at 1.18 V and the core runs at twice
+       its current, yet the row reads 0.008 %.
+     - medium
+     - The start-up bench also prints the highest v(st) after the two
+       ramps, held by the row ``startup_release`` (at most 0.1 V).
+     - The fault ``startup_sense_weak`` against
+       ``spec:startup_release``.
+   * - F7
+     - The saturation check skipped devices that the show table listed
+       outside the cell, dropped any device with drain on source as a
+       dummy, and named terminals in the extracted orientation.
+     - low
+     - A device outside the cell fails the check; a dummy needs drain,
+       gate and source on one net; the schematic's terminals are printed.
+     - ``tests/test_satmargin.py``.
+   * - F8
+     - The dummies tie every terminal to the shared column's net, against
+       the plan's dummy on its rail; a step-5 rule check written to the
+       plan would reject them all.
+     - low
+     - The step-5 rule check must take a dummy as drain, gate and source
+       on one net, the rule that the sign-off's LVS drops.
+     - ``plan:miss:dummy_gate_on_rail``.
+   * - F9
+     - Stale text: the op bench named a script that does not exist, and
+       the pending list gave the gate area of v0.
+     - low
+     - Both mended.
+     - Reading.
+
+The reviewer found sound: I4/I3 of 1.21 to 1.26 at every corner; gm1
+holding over temperature (354 uS and 359 uS at ss, 484 uS and 476 uS at ff);
+the start-up starting the core after both ramps at every corner and
+drawing under 1 uA once it conducts; 149 mV of tail headroom at 0.90 V
+input at ss_cold; dc_gain_range of at least 64.0 dB; the whole-number
+finger ratios; and the saturation check failing on bad input.
