@@ -87,17 +87,22 @@ def place_tracks(stubs, order, bottom):
     return centres
 
 
+def _free_x(item, blocked, what):
+    """The x nearest the item's preferred one inside its range and outside every blocked span."""
+    candidates = {item.preferred, item.low, item.high} | {edge for pair in blocked for edge in pair}
+    free = [x for x in candidates if item.low <= x <= item.high and not any(a < x < b for a, b in blocked)]
+    if not free:
+        raise RoutingError(f"no room for a {what} of {item.net} between x {item.low} and {item.high} nm")
+    return min(free, key=lambda x: (abs(x - item.preferred), x))
+
+
 def allocate(stubs):
     """Choose each stub's x inside its range, clear of every stub whose y span comes near its own."""
     placed = []
     for stub in sorted(stubs, key=lambda one: (one.high - one.low, one.preferred)):
         span = stub.span()
         blocked = [(other.x - STUB_PITCH, other.x + STUB_PITCH) for other in placed if _near(other.span(), span)]
-        candidates = {stub.preferred, stub.low, stub.high} | {edge for pair in blocked for edge in pair}
-        free = [x for x in candidates if stub.low <= x <= stub.high and not any(a < x < b for a, b in blocked)]
-        if not free:
-            raise RoutingError(f"no room for a stub of {stub.net} between x {stub.low} and {stub.high} nm")
-        stub.x = min(free, key=lambda x: (abs(x - stub.preferred), x))
+        stub.x = _free_x(stub, blocked, "stub")
         placed.append(stub)
 
 
@@ -110,11 +115,7 @@ def allocate_risers(risers, stubs):
                    for stub in stubs for pad in riser.pads() if _near(stub.span(), pad)]
         blocked += [(other.x - RISER_PITCH, other.x + RISER_PITCH)
                     for other in placed if _near_met3(other.span(), span)]
-        candidates = {riser.preferred, riser.low, riser.high} | {edge for pair in blocked for edge in pair}
-        free = [x for x in candidates if riser.low <= x <= riser.high and not any(a < x < b for a, b in blocked)]
-        if not free:
-            raise RoutingError(f"no room for a riser of {riser.net} between x {riser.low} and {riser.high} nm")
-        riser.x = min(free, key=lambda x: (abs(x - riser.preferred), x))
+        riser.x = _free_x(riser, blocked, "riser")
         placed.append(riser)
 
 
