@@ -389,11 +389,12 @@ power-up setting.
 =====================
 
 The figures below come from ``bash .ci/run`` on a clean clone of commit
-627bfa4 (``signoff run signoff/ota_fc.toml``, written to
-``build/signoff/ota_fc/spec/values.csv``, and each op run's ``post.log``
-for the device that holds the least margin). They are simulated on the
-rc-extracted layout at the power-up setting. The gain at 0.95 V is the
-``dc_gain`` row; 0.90 V and 1.15 V are the ``dc_gain_range`` row.
+f4c1db7 with the shared lock beside it (``signoff run
+signoff/ota_fc.toml``, written to ``build/signoff/ota_fc/spec/values.csv``,
+and each op run's ``post.log`` for the device that holds the least margin).
+They are simulated on the rc-extracted layout at the power-up setting. The
+gain at 0.95 V is the ``dc_gain`` row; 0.90 V and 1.15 V are the
+``dc_gain_range`` row. The run took 176 s on eight cores.
 
 .. list-table:: Rows after extraction
    :header-rows: 1
@@ -405,20 +406,23 @@ rc-extracted layout at the power-up setting. The gain at 0.95 V is the
      - idd_ua
      - sat_margin_mv (device)
      - startup %
+     - st mV
    * - tt
      - 70.87 / 70.83 / 70.39
      - 25.93
      - 66.51
      - 134.8
      - 152.4 (M10)
-     - 0.011
+     - 0.006
+     - 2.4
    * - ss_cold
      - 68.46 / 68.56 / 67.14
      - 21.92
      - 67.06
      - 93.9
      - 112.4 (M5)
-     - 0.007
+     - 0.005
+     - 1.5
    * - ss_hot
      - 69.38 / 69.55 / 63.67
      - 22.34
@@ -426,13 +430,15 @@ rc-extracted layout at the power-up setting. The gain at 0.95 V is the
      - 142.7
      - 119.0 (M7)
      - 0.012
+     - 1.6
    * - ff_cold
      - 71.11 / 71.04 / 71.11
      - 30.46
      - 67.86
      - 139.3
      - 117.3 (M10)
-     - 0.008
+     - 0.006
+     - 3.5
    * - ff_hot
      - 71.50 / 71.12 / 71.80
      - 29.93
@@ -440,20 +446,23 @@ rc-extracted layout at the power-up setting. The gain at 0.95 V is the
      - 200.6
      - 111.5 (M8)
      - 0.010
+     - 3.4
    * - sf
      - 69.87 / 69.86 / 69.40
      - 25.60
      - 66.29
      - 132.2
      - 136.0 (M5)
-     - 0.006
+     - 0.013
+     - 2.1
    * - fs
      - 71.85 / 71.79 / 71.30
      - 26.30
      - 66.50
      - 137.8
      - 138.0 (M3)
-     - 0.004
+     - 0.001
+     - 2.6
 
 The margin column is the least of the two input levels. Extraction costs
 about 6 deg of phase margin and 8 % of bandwidth against the schematic,
