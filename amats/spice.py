@@ -13,7 +13,6 @@ from amats.files import read_toml
 from amats.topology import OTA_FC
 
 MODEL_FILE  = "sky130A/libs.tech/combined/sky130.lib.spice"
-MODEL_DIR   = "sky130A/libs.tech/combined"
 RESCAP      = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 RUN_TIMEOUT = 300
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@:()]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -104,10 +103,10 @@ def corner_header(corner):
     # The same model files as the sign-off's corner, so that res and cap follow
     # the corner's own res key and not the process section's nominal values.
     folder = model_library().parent
+    # The kit moves res and cap together, so the cap files follow the res key.
     rescap = RESCAP[corner.res]
-    cap = {"nom": "nom", "high": "high", "low": "low"}[corner.res]
     files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{corner.res}.spice",
-             f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+             f"continuous/parameters_cap_{corner.res}.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",

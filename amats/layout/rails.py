@@ -6,7 +6,7 @@ from pathlib import Path
 
 from amats.errors import AmatsError
 from amats.sizing import read_sizing
-from amats.spice import SimulationError, model_library, printed_values, run_ngspice
+from amats.spice import TT, corner_header, corner_params, printed_values, run_ngspice
 from amats.topology import PINS, connection
 
 PAIRS     = (("M4", "M5"), ("M10", "M11"), ("M1", "M2"))
@@ -110,11 +110,12 @@ def bench_text(netlist_path, pins, probes):
     prints += [f"print @m.xdut.{name}.m{model}[gm]" for name, _, model in probes]
     return "\n".join([
         "* ota_fc rail drop, unity-gain buffer at tt",
-        f".lib {model_library()} tt",
+        corner_header(TT),
+        corner_params(TT),
         f".include {Path(netlist_path).resolve()}",
         f"Xdut {nodes} ota_fc",
-        "Vdd   vdd 0 1.8",
-        "Vin   inp 0 0.95",
+        "Vdd   vdd 0 {vdd}",
+        "Vin   inp 0 {vcm}",
         "Cload out 0 2p",
         ".control",
         "op",
