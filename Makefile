@@ -7,7 +7,7 @@ AMATS  := $(VENV)/bin/amats
 SIZING := designs/ota_fc/sizing.toml
 TABLE  := build/signoff/ota_fc/spec/table.md
 
-.PHONY: build test ota deps schematic layout rails netlist extract seed study clean
+.PHONY: build test ota deps schematic layout rails netlist extract seed study datasheet clean
 
 build: deps schematic layout
 
@@ -54,6 +54,11 @@ seed: deps
 
 study: deps
 	$(AMATS) study temperature
+
+# Run by hand after a sign-off run. CI leaves it out because the datasheet is
+# read from the run folder, which exists only once signoff run has finished.
+datasheet: deps
+	$(AMATS) datasheet build/signoff/ota_fc doc/ota_fc.rst --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

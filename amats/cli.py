@@ -42,6 +42,12 @@ def study(args):
     temperature(args.netlist)
 
 
+def datasheet(args):
+    from amats.datasheet import write_datasheet
+    write_datasheet(args.run_folder, args.out, args.commit, args.config)
+    print(f"wrote {args.out}")
+
+
 def parser():
     parser = argparse.ArgumentParser(prog="amats")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -75,6 +81,13 @@ def parser():
     command.add_argument("study", choices=["temperature"])
     command.add_argument("--netlist", default="cells/ota_fc.spice")
     command.set_defaults(run=study)
+
+    command = commands.add_parser("datasheet", help="write the datasheet of ota_fc from a sign-off run")
+    command.add_argument("run_folder")
+    command.add_argument("out")
+    command.add_argument("--commit", required=True, help="the short hash of the commit that the datasheet is made at")
+    command.add_argument("--config", default="signoff/ota_fc.toml")
+    command.set_defaults(run=datasheet)
 
     return parser
 

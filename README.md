@@ -92,6 +92,7 @@ concerned, and the command exits with status 1.
 | `amats layout` | `make build`, `make layout` | `build/gds/ota_fc.gds` |
 | `amats study temperature` | `make study` | no file (UGB at tt from -40 C to 125 C and its ratio are printed) |
 | `amats rails` | `make rails` | no file (the supply drop between matched halves of the rc-extracted netlist is printed; over 0.1 mV at the input it fails) |
+| `amats datasheet` | `make datasheet` | `doc/ota_fc.rst`, from the folder of the last sign-off run |
 
 The first three files are generated and committed with their generators.
 `make build` writes the netlist into `build/` only. The sign-off's rebuilt
