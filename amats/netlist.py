@@ -14,9 +14,11 @@ def format_um(value):
 def device_line(connection, size):
     # Each finger is one kit device of the finger width. ngspice picks the model
     # bin from the instance W, so W with nf>1 lands in a wrong bin and fails.
+    # The kit scales its mismatch draw by 1/sqrt(mult) and ignores m, so both
+    # carry the finger count, as the kit's own schematics write them.
     nodes = " ".join((connection.drain, connection.gate, connection.source, connection.body))
     return (f"X{connection.name} {nodes} sky130_fd_pr__{connection.kind} "
-            f"W={format_um(size.finger_w)} L={format_um(size.l)} m={size.nf}")
+            f"W={format_um(size.finger_w)} L={format_um(size.l)} mult={size.nf} m={size.nf}")
 
 
 def resistor_lines(resistor, size):

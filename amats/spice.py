@@ -99,9 +99,10 @@ def printed_values(output):
     return values
 
 
-def corner_header(corner):
+def corner_header(corner, seed=None):
     # The same model files as the sign-off's corner, so that res and cap follow
     # the corner's own res key and not the process section's nominal values.
+    # A seed (1 or more) switches the kit's mismatch on and draws one sample.
     folder = model_library().parent
     # The kit moves res and cap together, so the cap files follow the res key.
     rescap = RESCAP[corner.res]
@@ -111,27 +112,31 @@ def corner_header(corner):
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SimulationError(f"mismatch seed {seed!r} is not a whole number of 1 or more")
+    switches = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
                 ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    return "\n".join([*switches, *[f".include {folder / name}" for name in files], f".temp {corner.temp}"])
+    draw = [] if seed is None else [f".option seed={seed}"]
+    return "\n".join([*switches, *[f".include {folder / name}" for name in files], *draw, f".temp {corner.temp}"])
 
 
 def corner_params(corner):
     return f".param vdd={corner.vdd} vcm={corner.vcm}"
 
 
-def bench_text(deck_path, corner, netlist_path):
+def bench_text(deck_path, corner, netlist_path, seed=None, params=None):
     # As in the sign-off, the deck's own models and cells are dropped and the
     # corner's parameters follow the deck's defaults, so that they win.
     lines = Path(deck_path).read_text().splitlines()
     body = [line for line in lines[1:]
             if not re.match(r"(?i)^\s*\.(lib|include|end)\b", line)]
-    return "\n".join([lines[0], corner_header(corner), ".option klu", f".include {Path(netlist_path).resolve()}",
-                      *body, corner_params(corner), ".end", ""])
+    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0], corner_header(corner, seed), ".option klu", f".include {Path(netlist_path).resolve()}",
+                      *body, corner_params(corner), *extra, ".end", ""])
 
 
-def run_bench(deck_path, corner=TT, netlist_path="cells/ota_fc.spice"):
-    return printed_values(run_ngspice(bench_text(deck_path, corner, netlist_path)))
+def run_bench(deck_path, corner=TT, netlist_path="cells/ota_fc.spice", seed=None, params=None):
+    return printed_values(run_ngspice(bench_text(deck_path, corner, netlist_path, seed, params)))
 
 
 # ------------------------------------------------------------------------------

@@ -67,6 +67,16 @@ def test_no_multiplier_on_own_subcircuits():
                 assert "sky130_fd_pr__" in line, f"{path.name}: {line}"
 
 
+def test_mismatch_multiplier_follows_the_fingers():
+    # The kit divides its VT mismatch by sqrt(W L mult) and never reads m
+    for line in device_lines((ROOT / "cells" / "ota_fc.spice").read_text()):
+        if "res_high_po" in line:
+            continue
+        assert re.search(r" mult=(\d+) m=(\d+)$", line), line
+        mult, m = re.search(r" mult=(\d+) m=(\d+)$", line).groups()
+        assert mult == m, line
+
+
 def test_size_floors_in_the_netlist():
     for line in device_lines((ROOT / "cells" / "ota_fc.spice").read_text()):
         if "res_high_po" in line:
