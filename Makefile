@@ -7,9 +7,9 @@ AMATS  := $(VENV)/bin/amats
 SIZING := designs/ota_fc/sizing.toml
 TABLE  := build/signoff/ota_fc/spec/table.md
 
-.PHONY: build test ota deps schematic layout rails netlist extract seed study clean
+.PHONY: build test ota deps constants schematic layout rails netlist extract seed study clean
 
-build: deps schematic layout
+build: deps constants schematic layout
 
 deps: $(VENV)/.installed
 
@@ -17,6 +17,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e .
 	touch $@
+
+constants: deps
+	$(AMATS) extract build/data/sky130_square_law.toml
 
 schematic: deps
 	$(AMATS) netlist $(SIZING) build/cells/ota_fc.spice

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import sys
+import time
 
 from amats.errors import AmatsError
 
@@ -13,8 +14,10 @@ def netlist(args):
 
 
 def extract(args):
-    from amats.extract import write_constants
-    write_constants(args.out)
+    from amats.extract import RUNS, write_constants
+    start = time.monotonic()
+    corners = write_constants(args.out, RUNS if args.jobs is None else args.jobs)
+    print(f"extract: {len(corners)} corners in {time.monotonic() - start:.1f} s into {args.out}")
 
 
 def seed(args):
@@ -53,6 +56,7 @@ def parser():
 
     command = commands.add_parser("extract", help="fit square-law constants from ngspice sweeps")
     command.add_argument("out")
+    command.add_argument("--jobs", type=int, help="ngspice runs at a time")
     command.set_defaults(run=extract)
 
     command = commands.add_parser("seed", help="seed sizing of ota_fc from a specification vector")

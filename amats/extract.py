@@ -9,14 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from amats.errors import AmatsError
-from amats.spice import MODEL_FILE, SimulationError, model_library, run_ngspice
+from amats.process import SLOPE_FACTOR_RANGE, thermal_voltage
+from amats.spice import MODEL_FILE, SimulationError, corner_header, corners_from_limits, run_ngspice
 from amats.topology import KINDS, RESISTOR_KINDS
 
 # ------------------------------------------------------------------------------
 # Extraction conditions
 # ------------------------------------------------------------------------------
-SECTION      = "tt"
-TEMPERATURE  = 27
+LIMITS       = Path(__file__).resolve().parent.parent / "signoff" / "ota_fc.limits.toml"
+RUNS         = 4
 LENGTHS_UM   = (0.5, 1.0, 2.0, 4.0)
 WIDTH_UM     = 5.0
 BODY_BIAS_V  = {
@@ -24,13 +25,20 @@ BODY_BIAS_V  = {
     "pfet_01v8":     (0.0,),
     "pfet_01v8_lvt": (0.0, 0.2),
 }
-VGS_SWEEP    = (0.0, 1.8, 0.002)
+VGS_SWEEP    = (-0.4, 1.8, 0.002)
 VDS_SWEEP    = (0.6, 1.2, 0.1)
 VDS_FIT      = 0.9
 VOV_WINDOW   = (0.1, 0.3)
 VOV_LAMBDA   = 0.2
+LEAKAGE_A    = 1e-12
 RESISTOR_LENGTHS_UM = (5.0, 10.0, 20.0, 40.0)
 RESISTOR_V   = 0.5
+
+# At ff_hot the lvt PMOS of L = 0.5 um carries 0.25 uA at VGS = 0 and VDS = 0.9 V,
+# so its square-law VT falls to 0 V and the fit refuses it. The length is left
+# out of that corner's table, and a fit that succeeds there fails the run, so
+# that a stale entry is removed.
+UNFITTED_UM = {("ff_hot", "pfet_01v8_lvt"): (0.5,)}
 
 
 class FitError(AmatsError):
@@ -42,6 +50,16 @@ class SquareLaw:
     kp: float
     vt: float
     lam: float
+
+
+@dataclass(frozen=True)
+class DeviceFit:
+    laws: dict
+    n: dict
+
+    @property
+    def lengths(self):
+        return tuple(sorted(self.n))
 
 
 # ------------------------------------------------------------------------------
@@ -166,6 +184,36 @@ def fit_square_law(vgs, vds, current, width, length, vds_fit=VDS_FIT,
     return result
 
 
+def fit_slope_factor(vgs, current, vt, temperature, floor=LEAKAGE_A):
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vgs.ndim != 1 or current.shape != vgs.shape:
+        raise FitError(f"current has shape {current.shape}, expected {vgs.shape}")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(current)) and math.isfinite(vt)):
+        raise FitError("subthreshold sweep holds a non-finite value")
+    if np.any(np.diff(vgs) <= 0):
+        raise FitError("VGS sweep is not increasing")
+
+    # Steepest step of ln(ID) between neighbouring points below VT and above the floor
+    below = (current > floor) & (vgs < vt)
+    pairs = np.flatnonzero(below[:-1] & below[1:])
+    if len(pairs) < 2:
+        raise FitError(f"fewer than three points lie below VT {vt:.3f} V with ID above {floor:g} A")
+    steps = np.diff(np.log(np.where(below, current, 1.0))) / np.diff(vgs)
+    steepest_pair = pairs[int(np.argmax(steps[pairs]))]
+    steepest = float(steps[steepest_pair])
+    if steepest <= 0:
+        raise FitError(f"ln(ID) does not rise with VGS below VT (steepest {steepest:.3g} per V)")
+    if steepest_pair == 0:
+        raise FitError(f"ln(ID) is steepest at the start of the sweep, {vgs[0]:.3f} V")
+
+    n = 1.0 / (thermal_voltage(temperature) * steepest)
+    low, high = SLOPE_FACTOR_RANGE
+    if not (math.isfinite(n) and low <= n <= high):
+        raise FitError(f"slope factor n = {n:.4g} lies outside {low} to {high}")
+    return n
+
+
 # ------------------------------------------------------------------------------
 # Extraction decks
 # ------------------------------------------------------------------------------
@@ -183,15 +231,14 @@ def instances(kind):
     return [(length, body) for length in LENGTHS_UM for body in BODY_BIAS_V[kind]]
 
 
-def extraction_deck(kind, library):
+def extraction_deck(kind, corner):
     # PMOS nodes are mirrored through unity-gain inverting sources, so the swept
     # magnitudes and every fitted value come out positive for both polarities.
     pmos = KINDS[kind]["polarity"] == "p"
     gate, drain = ("gate_p", "drain_p") if pmos else ("gate", "drain")
     lines = [
         f"* square-law extraction of sky130_fd_pr__{kind}",
-        f".lib {library} {SECTION}",
-        f".temp {TEMPERATURE}",
+        corner_header(corner),
         "vgate gate 0 0",
         f"vdrain drain 0 {format_volts(VDS_FIT)}",
     ]
@@ -216,33 +263,54 @@ def extraction_deck(kind, library):
     return "\n".join(lines), analysis, vectors
 
 
-def extract_kind(kind, library):
-    netlist, analysis, vectors = extraction_deck(kind, library)
-    columns = run_sweep(netlist, analysis, vectors)
+def corner_sweep(corner, kind, deck):
+    try:
+        return run_sweep(*deck)
+    except SimulationError as error:
+        raise SimulationError(f"{corner.name} {kind}: {error}") from error
+
+
+def extract_kind(kind, corner):
+    columns = corner_sweep(corner, kind, extraction_deck(kind, corner))
 
     vgs = sweep_points(*VGS_SWEEP)
     vds = sweep_points(*VDS_SWEEP)
     shape = (len(vds), len(vgs))
     if len(columns["v(gate)"]) != vgs.size * vds.size:
-        raise SimulationError(f"{kind}: {len(columns['v(gate)'])} rows, expected {vgs.size * vds.size}")
+        raise SimulationError(f"{corner.name} {kind}: {len(columns['v(gate)'])} rows, "
+                              f"expected {vgs.size * vds.size}")
     if not np.allclose(columns["v(gate)"].reshape(shape), vgs[None, :], atol=1e-6):
-        raise SimulationError(f"{kind}: gate sweep differs from the deck")
+        raise SimulationError(f"{corner.name} {kind}: gate sweep differs from the deck")
     if not np.allclose(columns["v(drain)"].reshape(shape), vds[:, None], atol=1e-6):
-        raise SimulationError(f"{kind}: drain sweep differs from the deck")
+        raise SimulationError(f"{corner.name} {kind}: drain sweep differs from the deck")
 
     sign = -1.0 if KINDS[kind]["polarity"] == "p" else 1.0
-    fits = {}
+    fit_row = int(np.flatnonzero(np.isclose(vds, VDS_FIT, atol=1e-6))[0])
+    unfitted = UNFITTED_UM.get((corner.name, kind), ())
+    laws, slopes = {}, {}
     for index, (length, body) in enumerate(instances(kind), start=1):
         current = sign * columns[f"i(vsense{index})"].reshape(shape)
+        where = f"{corner.name} {kind} L={length} body={body}"
         try:
-            fits[length, body] = fit_square_law(vgs, vds, current, WIDTH_UM, length)
+            law = fit_square_law(vgs, vds, current, WIDTH_UM, length)
+            if body == 0.0:
+                slope = fit_slope_factor(vgs, current[fit_row], law.vt, corner.temp)
         except FitError as error:
-            raise FitError(f"{kind} L={length} body={body}: {error}") from error
-    return fits
+            if length in unfitted:
+                continue
+            raise FitError(f"{where}: {error}") from error
+        if length in unfitted:
+            if body == 0.0:
+                raise FitError(f"{where}: fits, yet UNFITTED_UM leaves it out")
+            continue
+        laws[length, body] = law
+        if body == 0.0:
+            slopes[length] = slope
+    return DeviceFit(laws=laws, n=slopes)
 
 
-def resistor_deck(kind, library):
-    lines = [f"* body fit of sky130_fd_pr__{kind}", f".lib {library} {SECTION}", f".temp {TEMPERATURE}",
+def resistor_deck(kind, corner):
+    lines = [f"* body fit of sky130_fd_pr__{kind}", corner_header(corner),
              f"vtop top 0 {format_volts(RESISTOR_V)}"]
     for index, length in enumerate(RESISTOR_LENGTHS_UM, start=1):
         lines.append(f"vsense{index} top r{index} 0")
@@ -251,27 +319,43 @@ def resistor_deck(kind, library):
     return "\n".join(lines), f"dc vtop {format_volts(RESISTOR_V)} {format_volts(RESISTOR_V)} 0.1", ["v(top)"] + vectors
 
 
-def extract_resistor(kind, library):
+def extract_resistor(kind, corner):
     """(ohms per um, ohms of the heads) from a straight-line fit of R against l."""
-    netlist, analysis, vectors = resistor_deck(kind, library)
-    columns = run_sweep(netlist, analysis, vectors)
+    deck = resistor_deck(kind, corner)
+    columns = corner_sweep(corner, kind, deck)
+    vectors = deck[2]
     ohms = np.array([RESISTOR_V / columns[name][0] for name in vectors[1:]])
+    where = f"{corner.name} {kind}"
     if not np.all(np.isfinite(ohms)) or np.any(ohms <= 0):
-        raise FitError(f"{kind}: non-positive resistance {ohms}")
-    slope, head = line_fit(np.array(RESISTOR_LENGTHS_UM), ohms, f"{kind} resistance")
+        raise FitError(f"{where}: non-positive resistance {ohms}")
+    slope, head = line_fit(np.array(RESISTOR_LENGTHS_UM), ohms, f"{where} resistance")
     if slope <= 0 or head <= 0:
-        raise FitError(f"{kind}: fitted {slope:.1f} Ohm/um and {head:.1f} Ohm of heads are not positive")
+        raise FitError(f"{where}: fitted {slope:.1f} Ohm/um and {head:.1f} Ohm of heads are not positive")
     return slope, head
 
 
-def extract_all(library=None):
-    library = library or model_library()
-    with ThreadPoolExecutor(max_workers=len(BODY_BIAS_V)) as pool:
-        jobs = {kind: pool.submit(extract_kind, kind, library) for kind in BODY_BIAS_V}
-        resistors = {kind: pool.submit(extract_resistor, kind, library) for kind in RESISTOR_KINDS}
-        fits = {kind: job.result() for kind, job in jobs.items()}
-        fits.update({kind: job.result() for kind, job in resistors.items()})
-        return fits
+def extract_corners(corners, runs=RUNS):
+    """Fits of every kind at every corner, one single-threaded ngspice run per job."""
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
+        raise AmatsError(f"runs must be a whole number of 1 or more, not {runs!r}")
+    names = [corner.name for corner in corners]
+    if not names or len(set(names)) != len(names):
+        raise AmatsError(f"corners {names} must be one or more distinct names")
+    jobs = {}
+    pool = ThreadPoolExecutor(max_workers=runs)
+    try:
+        for corner in corners:
+            for kind in BODY_BIAS_V:
+                jobs[corner.name, kind] = pool.submit(extract_kind, kind, corner)
+            for kind in RESISTOR_KINDS:
+                jobs[corner.name, kind] = pool.submit(extract_resistor, kind, corner)
+        fits = {corner.name: {} for corner in corners}
+        for (name, kind), job in jobs.items():
+            fits[name][kind] = job.result()
+    finally:
+        # A failed job drops the runs that have not started yet
+        pool.shutdown(cancel_futures=True)
+    return fits
 
 
 # ------------------------------------------------------------------------------
@@ -287,52 +371,84 @@ def toml_list(values, digits):
     return "[" + ", ".join(f"{value:.{digits}f}" for value in values) + "]"
 
 
-def constants_text(fits):
+def corner_text(corner, fits):
+    lines = [
+        "",
+        "# ------------------------------------------------------------------------------",
+        f"# Corner {corner.name}",
+        "# ------------------------------------------------------------------------------",
+        "",
+        f"[{corner.name}]",
+        f'process = "{corner.process}"',
+        f"temp_c  = {format_volts(corner.temp)}",
+        f'res     = "{corner.res}"',
+    ]
+    for kind, fit in fits.items():
+        table = f"{corner.name}.{kind}"
+        if kind in RESISTOR_KINDS:
+            slope, head = fit
+            lines += [
+                "",
+                f"[{table}]",
+                f"kohm_per_um = {slope / 1e3:.5f}",
+                f"head_kohm   = {head / 1e3:.4f}",
+            ]
+            continue
+        zero_body = [fit.laws[length, 0.0] for length in fit.lengths]
+        lines += [
+            "",
+            f"[{table}]",
+            f"lengths_um   = {toml_list(fit.lengths, 2)}",
+            f"kp_ua_v2     = {toml_list([law.kp * 1e6 for law in zero_body], 2)}",
+            f"lambda_per_v = {toml_list([law.lam for law in zero_body], 5)}",
+            f"n            = {toml_list([fit.n[length] for length in fit.lengths], 4)}",
+            "",
+            f"[{table}.vt_v]",
+        ]
+        width = max(len(body_key(kind, body)) for body in BODY_BIAS_V[kind])
+        for body in BODY_BIAS_V[kind]:
+            thresholds = [fit.laws[length, body].vt for length in fit.lengths]
+            lines.append(f"{body_key(kind, body):<{width}} = {toml_list(thresholds, 4)}")
+    return "\n".join(lines) + "\n"
+
+
+def constants_text(corners, fits):
+    names = ", ".join(f'"{corner.name}"' for corner in corners)
     lines = [
         "# ------------------------------------------------------------------------------",
         "# sky130_square_law.toml  square-law constants of the OTA devices",
         "# ------------------------------------------------------------------------------",
-        f"# Generated by amats extract from $PDK_ROOT/{MODEL_FILE},",
-        f"# section {SECTION}, {TEMPERATURE} C. Rerun make extract instead of editing.",
+        "# Generated by amats extract from the section files of",
+        f"# $PDK_ROOT/{MODEL_FILE},",
+        "# at the corners of signoff/ota_fc.limits.toml. Rerun make extract instead of",
+        "# editing.",
         "#",
         "# ID = kp/2 * W/L * (VGS - VT)^2 * (1 + lambda*VDS), fitted on W = 5 um, nf = 1",
         "# for VGS - VT from 0.1 V to 0.3 V at VDS = 0.9 V. Lambda is the output slope",
         "# from VDS = 0.6 V to 1.2 V at VGS - VT = 0.2 V. kp and lambda hold at zero",
         "# body bias. PMOS voltages are magnitudes, so their VT values are positive.",
+        "#",
+        "# The subthreshold slope factor n is 1 / (Ut * d ln(ID)/dVGS) at the steepest",
+        "# step below VT with ID above 1 pA, at VDS = 0.9 V and zero body bias, where",
+        "# Ut = kT/q at the corner's temperature.",
+        "#",
+        f"# R = kohm_per_um * l + head_kohm, fitted at {format_volts(RESISTOR_V)} V on l of "
+        f"{', '.join(format_volts(length) for length in RESISTOR_LENGTHS_UM)} um.",
     ]
-    for kind, kind_fits in fits.items():
-        if kind in RESISTOR_KINDS:
-            slope, head = kind_fits
-            lines += [
-                "",
-                f"# R = kohm_per_um * l + head_kohm, fitted at {format_volts(RESISTOR_V)} V on l of "
-                f"{', '.join(format_volts(length) for length in RESISTOR_LENGTHS_UM)} um.",
-                f"[{kind}]",
-                f"kohm_per_um = {slope / 1e3:.5f}",
-                f"head_kohm   = {head / 1e3:.4f}",
-            ]
+    for (name, kind), lengths in UNFITTED_UM.items():
+        if name not in fits:
             continue
-        zero_body = [kind_fits[length, 0.0] for length in LENGTHS_UM]
-        lines += [
-            "",
-            f"[{kind}]",
-            f"lengths_um   = {toml_list(LENGTHS_UM, 2)}",
-            f"kp_ua_v2     = {toml_list([fit.kp * 1e6 for fit in zero_body], 2)}",
-            f"lambda_per_v = {toml_list([fit.lam for fit in zero_body], 5)}",
-            "",
-            f"[{kind}.vt_v]",
-        ]
-        width = max(len(body_key(kind, body)) for body in BODY_BIAS_V[kind])
-        for body in BODY_BIAS_V[kind]:
-            thresholds = [kind_fits[length, body].vt for length in LENGTHS_UM]
-            lines.append(f"{body_key(kind, body):<{width}} = {toml_list(thresholds, 4)}")
-    return "\n".join(lines) + "\n"
+        shown = ", ".join(format_volts(length) for length in lengths)
+        lines += ["#", f"# The fit refuses {kind} of L = {shown} um at {name}, which is left out of",
+                  "# that table."]
+    lines += ["", f"corners = [{names}]"]
+    return "\n".join(lines) + "\n" + "".join(corner_text(corner, fits[corner.name]) for corner in corners)
 
 
-def write_constants(out_path, library=None):
-    library = library or model_library()
-    fits = extract_all(library)
-    text = constants_text(fits)
+def write_constants(out_path, runs=RUNS):
+    corners = corners_from_limits(LIMITS)
+    fits = extract_corners(corners, runs)
+    text = constants_text(corners, fits)
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(text)
-    return fits
+    return corners

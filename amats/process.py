@@ -12,8 +12,14 @@ from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.topology import KINDS, RESISTOR_KINDS
 
-MAX_L_UM = 4.0
-BODY_KEY = re.compile(r"^(vsb|vbs)_(\d+)(?:p(\d+))?$")
+MAX_L_UM           = 4.0
+BODY_KEY           = re.compile(r"^(vsb|vbs)_(\d+)(?:p(\d+))?$")
+SLOPE_FACTOR_RANGE = (1.0, 2.5)
+
+# SI values
+BOLTZMANN    = 1.380649e-23
+CHARGE       = 1.602176634e-19
+ZERO_CELSIUS = 273.15
 
 
 class ConstantsError(AmatsError):
@@ -26,6 +32,12 @@ class DeviceConstants:
     kp: tuple
     vt: dict
     lam: tuple
+    n: tuple
+
+
+def thermal_voltage(temperature):
+    """kT/q in V at a temperature in C."""
+    return BOLTZMANN * (temperature + ZERO_CELSIUS) / CHARGE
 
 
 # ------------------------------------------------------------------------------
@@ -56,7 +68,7 @@ def body_bias(where, key, polarity):
 def device_constants(where, table, kind):
     if not isinstance(table, dict):
         raise ConstantsError(f"{where}: table is missing")
-    for key in ("lengths_um", "kp_ua_v2", "vt_v", "lambda_per_v"):
+    for key in ("lengths_um", "kp_ua_v2", "vt_v", "lambda_per_v", "n"):
         if key not in table:
             raise ConstantsError(f"{where}: {key} is missing")
 
@@ -70,6 +82,10 @@ def device_constants(where, table, kind):
 
     kp = positive_list(f"{where}.kp_ua_v2", table["kp_ua_v2"], count)
     lam = positive_list(f"{where}.lambda_per_v", table["lambda_per_v"], count)
+    n = positive_list(f"{where}.n", table["n"], count)
+    low, high = SLOPE_FACTOR_RANGE
+    if not all(low <= value <= high for value in n):
+        raise ConstantsError(f"{where}.n holds a value outside {low} to {high}")
 
     thresholds = table["vt_v"]
     if not isinstance(thresholds, dict) or not thresholds:
@@ -81,7 +97,7 @@ def device_constants(where, table, kind):
     if 0.0 not in vt:
         raise ConstantsError(f"{where}.vt_v lacks the zero body bias")
 
-    return DeviceConstants(lengths=lengths, kp=tuple(value * 1e-6 for value in kp), vt=vt, lam=lam)
+    return DeviceConstants(lengths=lengths, kp=tuple(value * 1e-6 for value in kp), vt=vt, lam=lam, n=n)
 
 
 # ------------------------------------------------------------------------------
@@ -105,10 +121,17 @@ class ProcessConstants:
     # lengths is refused, because the short-channel trend below the smallest
     # fitted L is too steep to extrapolate.
 
-    def __init__(self, devices, source, resistors=None):
+    def __init__(self, devices, source, resistors=None, corner="tt", temperature=27.0):
         self.devices = devices
         self.source = source
         self.resistors = resistors or {}
+        self.corner = corner
+        self.temperature = temperature
+
+    @property
+    def ut(self):
+        """Thermal voltage kT/q in V at the corner's temperature."""
+        return thermal_voltage(self.temperature)
 
     def resistor(self, kind):
         """(ohms per um of body, ohms of both heads) of a resistor kind."""
@@ -147,12 +170,51 @@ class ProcessConstants:
         """Channel-length modulation in 1/V."""
         return self.interpolate(kind, l, self.device(kind).lam)
 
+    def n(self, kind, l):
+        """Subthreshold slope factor at zero body bias."""
+        return self.interpolate(kind, l, self.device(kind).n)
 
-def load_constants(path):
+
+# ------------------------------------------------------------------------------
+# File
+# ------------------------------------------------------------------------------
+
+def listed_corners(path, data):
+    names = data.get("corners")
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise ConstantsError(f"{path}: corners must be a non-empty list of names")
+    if len(set(names)) != len(names):
+        raise ConstantsError(f"{path}: corners lists a name twice")
+    return names
+
+
+def corners_in(path):
     data = read_toml(path, ConstantsError, "constants")
+    names = listed_corners(path, data)
+    for name in names:
+        if not isinstance(data.get(name), dict):
+            raise ConstantsError(f"{path}: [{name}] table is missing")
+    return names
+
+
+def load_constants(path, corner="tt"):
+    data = read_toml(path, ConstantsError, "constants")
+    names = listed_corners(path, data)
+    if corner not in names:
+        raise ConstantsError(f"{path}: no corner {corner!r}, the file holds {', '.join(names)}")
+    table = data.get(corner)
+    if not isinstance(table, dict):
+        raise ConstantsError(f"{path}: [{corner}] table is missing")
+    for key in ("process", "res"):
+        if not isinstance(table.get(key), str):
+            raise ConstantsError(f"{path}: [{corner}].{key} must be a name")
+    temperature = table.get("temp_c")
+    if (isinstance(temperature, bool) or not isinstance(temperature, (int, float))
+            or not math.isfinite(temperature) or temperature <= -ZERO_CELSIUS):
+        raise ConstantsError(f"{path}: [{corner}].temp_c must be a temperature in C")
 
     devices = {}
     for kind in KINDS:
-        devices[kind] = device_constants(f"{path}: [{kind}]", data.get(kind), kind)
-    resistors = {kind: resistor_constants(f"{path}: [{kind}]", data.get(kind)) for kind in RESISTOR_KINDS}
-    return ProcessConstants(devices, Path(path).as_posix(), resistors)
+        devices[kind] = device_constants(f"{path}: [{corner}.{kind}]", table.get(kind), kind)
+    resistors = {kind: resistor_constants(f"{path}: [{corner}.{kind}]", table.get(kind)) for kind in RESISTOR_KINDS}
+    return ProcessConstants(devices, Path(path).as_posix(), resistors, corner, float(temperature))

@@ -81,6 +81,13 @@ def test_error_of_no_file_has_no_file():
     assert result.stderr == "amats: PDK_ROOT is not set\n"
 
 
+def test_extract_without_runs_is_one_line(tmp_path):
+    out = tmp_path / "constants.toml"
+    result = amats("extract", str(out), "--jobs", "0")
+    assert result.stderr == "amats: runs must be a whole number of 1 or more, not 0\n"
+    assert not out.exists()
+
+
 def test_unwritable_output_is_one_line(tmp_path):
     out = tmp_path / "absent" / "sizing.toml"
     result = amats("seed", "designs/ota_fc/vector.toml", str(out))

@@ -161,7 +161,9 @@ def make_plan(target):
 def test_make_test_runs_no_sizer():
     plan = make_plan("test")
     assert "signoff run signoff/ota_fc.toml" in plan
-    assert "amats seed" not in plan and "amats extract" not in plan and "optimi" not in plan
+    assert "amats seed" not in plan and "optimi" not in plan
+    writes = [line.split()[-1] for line in plan.splitlines() if "amats extract" in line]
+    assert writes and set(writes) == {"build/data/sky130_square_law.toml"}
 
 
 def test_make_build_keeps_the_committed_netlist():
@@ -171,7 +173,18 @@ def test_make_build_keeps_the_committed_netlist():
     assert writes == ["cells/ota_fc.spice"]
 
 
-@pytest.mark.parametrize("target", ["build", "test", "ota", "netlist", "layout", "extract", "seed", "study"])
+@pytest.mark.parametrize("target, out", [
+    ("build",     "build/data/sky130_square_law.toml"),
+    ("constants", "build/data/sky130_square_law.toml"),
+    ("extract",   "data/sky130_square_law.toml"),
+])
+def test_make_build_keeps_the_committed_constants(target, out):
+    writes = [line.split()[-1] for line in make_plan(target).splitlines() if "amats extract" in line]
+    assert writes == [out]
+
+
+@pytest.mark.parametrize("target", ["build", "test", "ota", "constants", "netlist", "layout", "extract", "seed",
+                                    "study"])
 def test_make_runs_python_from_the_venv(target):
     lines = [line for line in make_plan(target).splitlines() if re.search(r"\b(amats|pytest|pip)\b", line)]
     assert lines

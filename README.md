@@ -86,6 +86,7 @@ concerned, and the command exits with status 1.
 | Subcommand | Make target | Writes |
 |---|---|---|
 | `amats extract` | `make extract` | `data/sky130_square_law.toml` |
+| `amats extract` | `make build`, `make constants` | `build/data/sky130_square_law.toml` |
 | `amats seed` | `make seed` | `designs/ota_fc/sizing.toml`, from `designs/ota_fc/vector.toml` |
 | `amats netlist` | `make netlist` | `cells/ota_fc.spice` |
 | `amats netlist` | `make build` | `build/cells/ota_fc.spice` |
@@ -94,7 +95,17 @@ concerned, and the command exits with status 1.
 | `amats rails` | `make rails` | no file (the supply drop between matched halves of the rc-extracted netlist is printed; over 0.1 mV at the input it fails) |
 
 The first three files are generated and committed with their generators.
-`make build` writes the netlist into `build/` only. The sign-off's rebuilt
-check requires the committed `cells/ota_fc.spice` to equal
+`make build` writes the constants and the netlist into `build/` only. The
+sign-off's rebuilt check requires the committed `cells/ota_fc.spice` to equal
 `build/cells/ota_fc.spice`, which is why a changed sizing must be followed by
-`make netlist` and a commit of the netlist. The layout is not committed.
+`make netlist` and a commit of the netlist. The same check compares
+`data/sky130_square_law.toml` with `build/data/sky130_square_law.toml`, so a
+change to the extraction or to the corners of
+`signoff/ota_fc.limits.toml` must be followed by `make extract` and a commit
+of the constants. The layout is not committed.
+
+The constants file holds one table for each corner of the specification,
+fitted with that corner's process section, temperature and resistor corner.
+`amats seed` reads the tt table. `amats extract` runs four single-threaded
+ngspice runs at a time, which `--jobs N` changes, and prints the time that
+it took.
