@@ -76,7 +76,35 @@ meet. Its table, values and run folders are written to
 `build/signoff/ota_fc.sim.BENCH/spec/`, which leaves the sign-off's own
 results in place. Such a run is not a sign-off.
 
-## 4. Generators
+## 4. Benches
+
+Each bench is a plain ngspice deck under `benches/`, or a command, named in
+`signoff/ota_fc.toml`. Every deck loads OUT with 2 pF and takes VDD and VCM
+from the corner. The figures are those of the power-up setting, since the
+block has no trim yet. The benches are listed below.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| ac | unity-gain loop broken by Tian's probe | dc_gain_db (10 Hz), ugb_mhz, pm_deg |
+| op | unity-gain buffer, operating point | idd_ua, sat_margin_mv (post script `amats.satmargin`) |
+| slew | unity-gain buffer, input stepped between 0.90 V and 1.15 V | sr_rise_vus, sr_fall_vus (20 % to 80 % of the settled step) |
+| psrr | unity-gain buffer, ac ripple on VDD, then on VSS | psrr_vdd_db, psrr_vss_db (10 Hz) |
+| cmrr | loop closed for DC by 1 GH, ac on both inputs, then on INP | cmrr_db (10 Hz) |
+| noise | unity-gain buffer, `.noise` referred to the input source | vn_uvrms (1 kHz to 10 MHz) |
+| offset | unity-gain buffer, 40 mismatch samples at tt | vos_mv |
+| startup | supply ramped from 0 V in 1 us and in 1 ms | iref_error_pct, st_release_v |
+| area | command `python3 -m amats.area` on the simulated netlist | wl_um2 (dummies left out) |
+
+The noise deck selects the sparse solver, because ngspice runs no noise
+analysis under KLU, which the other benches use. `tests/test_bench_figures.py`
+holds each new kind of figure against a second calculation at tt on the
+schematic: slew against I3 / CL and a slew-limited model with unequal
+edges, the rejection ratios against open-loop gains with INN held at the
+buffer's level, noise against a thermal hand sum at 10 MHz, the offset
+sigma against a Pelgrom sum with the kit's matching constants, and the area
+against the sizing file.
+
+## 5. Generators
 
 All of the project's Python runs through one command, `amats`, whose
 subcommands are listed below. Every error of the project is printed as one
