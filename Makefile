@@ -7,7 +7,7 @@ AMATS  := $(VENV)/bin/amats
 SIZING := designs/ota_fc/sizing.toml
 TABLE  := build/signoff/ota_fc/spec/table.md
 
-.PHONY: build test ota deps constants schematic layout rails netlist extract seed study datasheet clean
+.PHONY: build test ota deps constants schematic layout rails netlist extract seed check-seed study datasheet clean
 
 build: deps constants schematic layout
 
@@ -54,6 +54,9 @@ extract: deps
 
 seed: deps
 	$(AMATS) seed designs/ota_fc/vector.toml $(SIZING)
+
+check-seed: deps
+	$(AMATS) check-seed
 
 study: deps
 	$(AMATS) study temperature

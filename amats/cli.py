@@ -28,6 +28,16 @@ def seed(args):
     print(f"seed: predicted gain {result.gain_db:.1f} dB, IDD {result.idd * 1e6:.1f} uA")
 
 
+def check_seed(args):
+    from amats.checkseed import require_listed, write_report
+    outcome = write_report(args)
+    largest = outcome.largest
+    print(f"check-seed: {len(outcome.comparisons)} comparisons, {len(outcome.misses)} listed misses, "
+          f"largest ratio {largest.factor:.2f} ({largest.quantity} of {largest.device} at {largest.corner}); "
+          f"wrote {args.out}")
+    require_listed(outcome, args.misses)
+
+
 def layout(args):
     from amats.layout.ota_fc import write_layout
     _, top = write_layout(args.sizing, args.gds)
@@ -70,6 +80,17 @@ def parser():
     command.add_argument("out")
     command.add_argument("--constants", default="data/sky130_square_law.toml")
     command.set_defaults(run=seed)
+
+    command = commands.add_parser("check-seed", help="seed model against the ngspice operating point at three corners")
+    command.add_argument("--sizing", default="designs/ota_fc/sizing.toml")
+    command.add_argument("--vector", default="designs/ota_fc/vector.toml")
+    command.add_argument("--netlist", default="cells/ota_fc.spice")
+    command.add_argument("--constants", default="data/sky130_square_law.toml")
+    command.add_argument("--limits", default="signoff/ota_fc.limits.toml")
+    command.add_argument("--misses", default="designs/ota_fc/seed_misses.toml")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--out", default="doc/seed_vs_op.md")
+    command.set_defaults(run=check_seed)
 
     command = commands.add_parser("layout", help="draw ota_fc from a sizing into a GDS file")
     command.add_argument("sizing")

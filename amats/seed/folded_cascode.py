@@ -27,14 +27,19 @@
 # junction capacitance besides CL, so the simulated bandwidth lands near the
 # vector's ugb_mhz (28.2 MHz at tt on the schematic against 29.4 MHz for v1).
 # The core's current follows from RS and MR1 in the simulator, not from
-# sr_vus; the seed's currents are targets.
+# sr_vus, so the seed's currents are targets. predict() takes a committed
+# sizing to a corner and gives Iref from RS, every current from Iref and the
+# devices' operating points, for comparison with ngspice.
 import math
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+from scipy.optimize import brentq
+
 from amats.errors import AmatsError
 from amats.files import read_toml
+from amats.sizing import ResistorSize, Size
 from amats.topology import DEVICES, GRID, MAX_L, MIN_W
 
 NFET, PFET, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
@@ -45,6 +50,10 @@ NFET_LIFTED = 0.3
 PLVT_LIFTED = 0.2
 
 I4_OVER_I3 = 1.2
+
+# Bracket of the core current search, in A
+IREF_LOW  = 1e-9
+IREF_HIGH = 1e-3
 
 
 class SeedError(AmatsError):
@@ -99,6 +108,25 @@ class ResistorSeed:
     bodies: int = 1
 
 
+@dataclass(frozen=True)
+class Levels:
+    vdd: float
+    vcm: float
+    vin_low: float
+    vout_low: float
+    vout_high: float
+
+
+@dataclass
+class Prediction:
+    iref: float
+    rs: float
+    i3: float
+    slew: float
+    devices: dict
+    nodes: dict
+
+
 @dataclass
 class Seed:
     vector: Vector
@@ -111,6 +139,7 @@ class Seed:
     idd: float
     power: float
     iref: float
+    prediction: Prediction = None
     notes: list = field(default_factory=list)
 
     @property
@@ -233,6 +262,78 @@ def single_fingers(device, max_finger, notes):
 
 
 # ------------------------------------------------------------------------------
+# Currents and node voltages
+# ------------------------------------------------------------------------------
+
+def branch_currents(iref, core):
+    """Current of every device but the start-up from the core's Iref."""
+    i3 = 2 * core["pair_ratio"] * iref
+    i5 = I4_OVER_I3 * i3
+    i7 = i5 - i3 / 2
+    unit = iref / core["units"]
+    i_vbn = unit * core["vbn_units"]
+    i_vcn = unit * core["vcn_units"]
+    i_vbp = i_vbn * core["vbp_sinks"]
+    i_vcp = i_vbn * core["vcp_sinks"]
+    return {
+        "M1": i3 / 2, "M2": i3 / 2, "M3": i3, "M4": i5, "M5": i5,
+        "M6": i7, "M7": i7, "M8": i7, "M9": i7, "M10": i7, "M11": i7,
+        "MR1": iref, "MR2": iref, "MRP1": iref, "MRP2": iref,
+        "MB0": i_vbn, "MB1": i_vbn, "MB2": i_vbp, "MB3": i_vbp,
+        "MB4": i_vcp, "MB5": i_vcp, "MB6": i_vcn, "MB7": i_vcn,
+    }
+
+
+def node_voltages(devices, constants, levels, v_rs):
+    """Bias nodes and VDS magnitudes from VT and each device's square-law Vdsat.
+
+    M3 is taken at the lowest input, M7 at the highest output and M9 at the
+    lowest; levels gives those and the supply.
+    """
+    vt = constants.vt
+
+    def threshold(name, body=0.0):
+        return vt(devices[name].kind, devices[name].l, body)
+
+    vdd = levels.vdd
+    vsg_mb5 = threshold("MB5") + devices["MB5"].vdsat
+    vsg7 = threshold("M7", PLVT_LIFTED) + devices["M7"].vdsat
+    vgs_mb7 = threshold("MB7") + devices["MB7"].vdsat
+    vgs9 = threshold("M9", NFET_LIFTED) + devices["M9"].vdsat
+    vgs1 = threshold("M1", NFET_LIFTED) + devices["M1"].vdsat
+    nodes = {
+        "tail": levels.vcm - vgs1,
+        "f1": vdd - (vsg_mb5 - vsg7),
+        "vbp": vdd - (threshold("MB3") + devices["MB3"].vdsat),
+        "vcp": vdd - vsg_mb5,
+        "vcn": vgs_mb7,
+        "vbn": threshold("MB1") + devices["MB1"].vdsat,
+        "vgn": threshold("MR1") + devices["MR1"].vdsat,
+        "mir": threshold("M10") + devices["M10"].vdsat,
+        "s8": vgs_mb7 - vgs9,
+        "out": levels.vcm,
+    }
+    nodes["f2"], nodes["s9"] = nodes["f1"], nodes["s8"]
+    nodes["vgp"] = vdd - (threshold("MRP2") + devices["MRP2"].vdsat)
+    nodes["rs"] = v_rs
+
+    vds = {
+        "M1": nodes["f1"] - nodes["tail"], "M2": nodes["f2"] - nodes["tail"],
+        "M3": levels.vin_low - vgs1,
+        "M4": vdd - nodes["f1"], "M5": vdd - nodes["f2"],
+        "M6": nodes["f1"] - nodes["mir"], "M7": nodes["f2"] - levels.vout_high,
+        "M8": nodes["mir"] - nodes["s8"], "M9": levels.vout_low - nodes["s9"],
+        "M10": nodes["s8"], "M11": nodes["s9"],
+        "MR1": nodes["vgn"], "MR2": nodes["vgp"] - nodes["rs"],
+        "MRP1": vdd - nodes["vgn"], "MRP2": vdd - nodes["vgp"],
+        "MB0": vdd - nodes["vbn"], "MB1": nodes["vbn"], "MB2": nodes["vbp"],
+        "MB3": vdd - nodes["vbp"], "MB4": nodes["vcp"], "MB5": vdd - nodes["vcp"],
+        "MB6": vdd - nodes["vcn"], "MB7": nodes["vcn"],
+    }
+    return nodes, vds
+
+
+# ------------------------------------------------------------------------------
 # Steps 1 to 10 and the core
 # ------------------------------------------------------------------------------
 
@@ -245,9 +346,11 @@ def seed(vector, constants):
     # 1. slew rate
     i3 = v.sr_vus * 1e6 * cl
 
-    # 2. bias currents in the output cascodes
-    i4 = i5 = I4_OVER_I3 * i3
-    i7 = i5 - i3 / 2
+    # 2. bias currents in the output cascodes, and the core's legs
+    iref = i3 / 2 / core["pair_ratio"]
+    current = branch_currents(iref, core)
+    i4, i5, i7 = current["M4"], current["M5"], current["M7"]
+    i_vbn, i_vcn, i_vbp, i_vcp = current["MB1"], current["MB7"], current["MB2"], current["MB4"]
 
     # 6. unity-gain bandwidth; the pair runs near weak inversion, where
     # square law asks too small a W/L for gm1, so W/L1 comes from the input
@@ -258,14 +361,9 @@ def seed(vector, constants):
 
     # core: MR1 at M1's length and density, RS from the gm that MR1 needs
     k = core["k"]
-    iref = i3 / 2 / core["pair_ratio"]
     gm_core = gm1 / core["pair_ratio"]
     rs = 2 * (1 - 1 / math.sqrt(k)) / gm_core
     unit_current = iref / core["units"]
-    i_vbn = unit_current * core["vbn_units"]
-    i_vcn = unit_current * core["vcn_units"]
-    i_vbp = i_vbn * core["vbp_sinks"]
-    i_vcp = i_vbn * core["vcp_sinks"]
     notes.append(f"core: gm of MR1 {gm_core * 1e6:.1f} uS, Iref {iref * 1e6:.2f} uA, "
                  f"RS = 2 (1 - 1/sqrt({k})) / gm = {rs / 1e3:.2f} kOhm")
 
@@ -321,39 +419,8 @@ def seed(vector, constants):
             device.gm = gm_of(device.current, kp(device.kind, device.l), device.wl)
 
     # 3, 4 and 7. margins that the ranges leave, at the output's and the inputs' limits
-    vsg_mb5 = vt(PLVT, lengths["vcp"], 0.0) + vov["vcp"]
-    vsg7 = vt(PLVT, lengths["pcascode"], PLVT_LIFTED) + devices["M7"].vdsat
-    vgs_mb7 = vt(NFET, lengths["vcn"], 0.0) + vov["vcn"]
-    vgs9 = vt(NFET, lengths["ncascode"], NFET_LIFTED) + devices["M9"].vdsat
-    vgs1 = vt1 + devices["M1"].vdsat
-    nodes = {
-        "tail": v.vcm - vgs1,
-        "f1": v.vdd - (vsg_mb5 - vsg7),
-        "vbp": v.vdd - (vt(PFET, lengths["source"], 0.0) + devices["MB3"].vdsat),
-        "vcp": v.vdd - vsg_mb5,
-        "vcn": vgs_mb7,
-        "vbn": vt(NFET, lengths["tail"], 0.0) + devices["MB1"].vdsat,
-        "vgn": vt(NFET, lengths["input"], 0.0) + devices["MR1"].vdsat,
-        "mir": vt(NFET, lengths["mirror"], 0.0) + devices["M10"].vdsat,
-        "s8": vgs_mb7 - vgs9,
-        "out": v.vcm,
-    }
-    nodes["f2"], nodes["s9"] = nodes["f1"], nodes["s8"]
-    nodes["vgp"] = v.vdd - (vt(PLVT, lengths["unit"], 0.0) + devices["MRP2"].vdsat)
-    nodes["rs"] = iref * rs
-    vds = {
-        "M1": nodes["f1"] - nodes["tail"], "M2": nodes["f2"] - nodes["tail"],
-        "M3": v.vic_min - vgs1,
-        "M4": v.vdd - nodes["f1"], "M5": v.vdd - nodes["f2"],
-        "M6": nodes["f1"] - nodes["mir"], "M7": nodes["f2"] - v.vout_max,
-        "M8": nodes["mir"] - nodes["s8"], "M9": v.vout_min - nodes["s9"],
-        "M10": nodes["s8"], "M11": nodes["s9"],
-        "MR1": nodes["vgn"], "MR2": nodes["vgp"] - nodes["rs"],
-        "MRP1": v.vdd - nodes["vgn"], "MRP2": v.vdd - nodes["vgp"],
-        "MB0": v.vdd - nodes["vbn"], "MB1": nodes["vbn"], "MB2": nodes["vbp"],
-        "MB3": v.vdd - nodes["vbp"], "MB4": nodes["vcp"], "MB5": v.vdd - nodes["vcp"],
-        "MB6": v.vdd - nodes["vcn"], "MB7": nodes["vcn"],
-    }
+    levels = Levels(v.vdd, v.vcm, v.vic_min, v.vout_min, v.vout_max)
+    nodes, vds = node_voltages(devices, constants, levels, iref * rs)
     for name, value in vds.items():
         devices[name].vds = value
 
@@ -390,7 +457,9 @@ def seed(vector, constants):
         second.w, second.nf, second.l = first.w, first.nf, first.l
 
     resistor = resistor_seed(rs, constants, notes)
-    return Seed(vector, devices, resistor, nodes, gain, r9, r_ii, idd, power, iref, notes)
+    result = Seed(vector, devices, resistor, nodes, gain, r9, r_ii, idd, power, iref, notes=notes)
+    result.prediction = predict(sizes_of(result), vector, constants, v.vdd, v.vcm)
+    return result
 
 
 def resistor_seed(ohms, constants, notes):
@@ -406,6 +475,81 @@ def resistor_seed(ohms, constants, notes):
 
 
 MAX_BODY_UM = 40.0
+
+
+# ------------------------------------------------------------------------------
+# Prediction at a corner
+# ------------------------------------------------------------------------------
+# The core runs near weak inversion, where the square law misses Iref by
+# about 5x (1.0 uA against 5.0 uA in ngspice at tt), so the core alone uses
+# the EKV interpolation. Its weak-inversion limit is Iref = n Ut ln(K) / RS.
+# The other devices keep the square law of the seed.
+
+def resistance(size, constants):
+    per_um, head = constants.resistor(size.kind)
+    return per_um * size.l + head * size.bodies
+
+
+def ekv_vgs(current, size, constants, vt):
+    n, ut = constants.n(size.kind, size.l), constants.ut
+    inversion = current / (2 * n * constants.kp(size.kind, size.l) * (size.w / size.l) * ut ** 2)
+    return vt + 2 * n * ut * math.log(math.expm1(math.sqrt(inversion)))
+
+
+def lifted_vt(size, constants, vsb):
+    """NMOS VT at a source bias, on the line through the fitted zero and lifted values."""
+    low = constants.vt(size.kind, size.l, 0.0)
+    high = constants.vt(size.kind, size.l, NFET_LIFTED)
+    return low + (high - low) * vsb / NFET_LIFTED
+
+
+def core_current(mr1, mr2, rs, constants):
+    """Iref at which RS drops VGS of MR1 less VGS of MR2."""
+    def balance(current):
+        vgs1 = ekv_vgs(current, mr1, constants, constants.vt(mr1.kind, mr1.l, 0.0))
+        vgs2 = ekv_vgs(current, mr2, constants, lifted_vt(mr2, constants, current * rs))
+        return vgs1 - vgs2 - current * rs
+
+    try:
+        iref = brentq(balance, IREF_LOW, IREF_HIGH, xtol=1e-15, rtol=1e-12)
+    except ValueError as error:
+        raise SeedError(f"core: no Iref between {IREF_LOW * 1e9:.0f} nA and {IREF_HIGH * 1e3:.0f} mA "
+                        f"with RS of {rs / 1e3:.2f} kOhm") from error
+    if iref * rs > NFET_LIFTED:
+        raise SeedError(f"core: MR2's source at {iref * rs:.3f} V is above the fitted body bias of {NFET_LIFTED} V")
+    return iref
+
+
+def predict(sizing, vector, constants, vdd, vcm):
+    """Iref from RS, every current from Iref, and the operating points of a sizing.
+
+    The op bench is a unity-gain buffer, so the inputs and the output sit at vcm.
+    """
+    rs = resistance(sizing["RS"], constants)
+    iref = core_current(sizing["MR1"], sizing["MR2"], rs, constants)
+
+    devices = {}
+    for name, current in branch_currents(iref, vector.core).items():
+        size = sizing[name]
+        wl = size.w / size.l
+        kp = constants.kp(size.kind, size.l)
+        devices[name] = Device(name, size.kind, current, wl, size.l, gm=gm_of(current, kp, wl),
+                               vdsat=square_law_vov(current, kp, wl), w=size.w, nf=size.nf)
+
+    nodes, vds = node_voltages(devices, constants, Levels(vdd, vcm, vcm, vcm, vcm), iref * rs)
+    for name, value in vds.items():
+        devices[name].vds = value
+
+    i3 = devices["M3"].current
+    return Prediction(iref, rs, i3, i3 / (vector.cl_pf * 1e-12), devices, nodes)
+
+
+def sizes_of(result):
+    """The seed's drawn sizes in the form that the sizing reader gives."""
+    sizes = {name: Size(name, device.kind, device.w, device.l, device.nf) for name, device in result.devices.items()}
+    resistor = result.resistor
+    sizes[resistor.name] = ResistorSize(resistor.name, RESISTOR, resistor.l, resistor.bodies)
+    return sizes
 
 
 def write_sizing(vector_path, constants_path, out_path):
@@ -434,6 +578,11 @@ def sizing_text(result, vector_path, constants_path):
         "# ---------------------------------------------------------------------------",
         f"# Generated by amats seed from {vector_path} with {constants_path}.",
         "# Do not edit: change the vector and rerun make seed.",
+        "#",
+        "# The currents of the devices are the sizing's targets, taken from sr_vus.",
+        "# iref_ua, i3_ua and sr_vus of [prediction] come from RS and the drawn",
+        "# sizes at tt, so they are what the core sets. The gain, IDD and power",
+        "# follow the targets.",
         "",
         "[prediction]",
         f"gain_db   = {result.gain_db:.2f}",
@@ -441,8 +590,10 @@ def sizing_text(result, vector_path, constants_path):
         f"r_ii_mohm = {result.r_ii / 1e6:.3f}",
         f"idd_ua    = {result.idd * 1e6:.2f}",
         f"power_uw  = {result.power * 1e6:.1f}",
-        f"iref_ua   = {result.iref * 1e6:.3f}",
         f"rs_kohm   = {result.resistor.ohms / 1e3:.3f}",
+        f"iref_ua   = {result.prediction.iref * 1e6:.3f}",
+        f"i3_ua     = {result.prediction.i3 * 1e6:.2f}",
+        f"sr_vus    = {result.prediction.slew / 1e6:.2f}",
         "",
     ]
     for name, value in result.nodes.items():
