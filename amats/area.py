@@ -16,7 +16,8 @@ from amats.satmargin import base_net
 
 FIGURE = "wl_um2"
 MOS    = re.compile(r"^sky130_fd_pr__[np]fet\w*$", re.IGNORECASE)
-SIZE   = re.compile(r"^(w|l|m)=([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
+SIZE   = re.compile(r"^(w|l|m|mult)=([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
+SMALLEST_UM = 0.1
 
 
 class AreaError(RuntimeError):
@@ -70,9 +71,16 @@ def gate_area(text, cell="ota_fc"):
                 raise AreaError(f"line {number}: {field!r} is not a parameter")
         if "w" not in sizes or "l" not in sizes:
             raise AreaError(f"line {number}: {fields[0]} lacks W or L")
-        multiplier = sizes.get("m", 1.0)
+        if min(sizes["w"], sizes["l"]) < SMALLEST_UM:
+            raise AreaError(f"line {number}: {fields[0]} has W or L under {SMALLEST_UM} um, not in um")
+
+        # The kit's schematics write both m and mult; either alone counts
+        counts = {sizes[key] for key in ("m", "mult") if key in sizes}
+        if len(counts) > 1:
+            raise AreaError(f"line {number}: {fields[0]} has m and mult apart")
+        multiplier = counts.pop() if counts else 1.0
         if multiplier != int(multiplier) or multiplier < 1:
-            raise AreaError(f"line {number}: {fields[0]} has m={multiplier:g}")
+            raise AreaError(f"line {number}: {fields[0]} has a multiplier of {multiplier:g}")
         total += sizes["w"] * sizes["l"] * multiplier
         count += 1
     if not found:

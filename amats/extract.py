@@ -17,7 +17,7 @@ from amats.topology import KINDS, RESISTOR_KINDS
 # Extraction conditions
 # ------------------------------------------------------------------------------
 LIMITS       = Path(__file__).resolve().parent.parent / "signoff" / "ota_fc.limits.toml"
-RUNS         = 4
+RUNS         = 2
 LENGTHS_UM   = (0.5, 1.0, 2.0, 4.0)
 WIDTH_UM     = 5.0
 BODY_BIAS_V  = {

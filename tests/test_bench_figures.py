@@ -13,14 +13,13 @@ import pytest
 from amats.area import AreaError, gate_area, main as area_main
 from amats.sizing import read_sizing
 from amats.spice import (SimulationError, TT, bench_text, corner_header, model_library, operating_point,
-                         run_bench, run_ngspice)
+                         printed_values, run_bench, run_ngspice)
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).resolve().parent / "cases"
 NETLIST = ROOT / "cells" / "ota_fc.spice"
 BENCHES = ROOT / "benches"
 CL      = 2e-12
-BOLTZMANN = 1.380649e-23
 
 
 @pytest.fixture(scope="module")
@@ -41,14 +40,23 @@ def test_slew_tells_the_edges_apart():
 
 
 def test_slew_against_tail_current(operating):
-    # Both edges move OUT by the tail current I3 into the load. Part of each
-    # 20 % to 80 % band settles linearly and wiring adds to CL, so the bench
-    # reads 0.65 to 1.0 of I3 / CL (0.82 and 0.78 at tt when written).
+    # Both edges move OUT by the tail current I3 into the load. The steepest
+    # slope of each edge is slewing, less the current that the output node's
+    # own junctions take (0.93 and 0.89 of I3 / CL at tt when written). Part
+    # of each 20 % to 80 % band settles linearly, so the bench's figures read
+    # lower, and no higher than the steepest slope.
     devices, _, _ = operating
     hand = abs(devices["M3"]["id"]) / CL / 1e6
-    values = run_bench(BENCHES / "slew.sp", TT, NETLIST)
-    for name in ("sr_rise_vus", "sr_fall_vus"):
-        assert 0.65 * hand < values[name] < 1.0 * hand, name
+    text = bench_text(BENCHES / "slew.sp", TT, NETLIST)
+    text = text.replace("print sr_fall_vus", "print sr_fall_vus\nlet slope = deriv(v(out))/1e6\n"
+                                             "meas tran peak_rise_vus max slope from=1u to=1.5u\n"
+                                             "meas tran peak_fall_vus min slope from=3u to=3.5u\n"
+                                             "print peak_rise_vus\nprint peak_fall_vus")
+    values = printed_values(run_ngspice(text))
+    assert 0.85 * hand < values["peak_rise_vus"] < hand
+    assert 0.85 * hand < -values["peak_fall_vus"] < hand
+    assert 0.7 * values["peak_rise_vus"] < values["sr_rise_vus"] <= values["peak_rise_vus"]
+    assert 0.7 * -values["peak_fall_vus"] < values["sr_fall_vus"] <= -values["peak_fall_vus"]
 
 
 # ------------------------------------------------------------------------------
@@ -69,6 +77,17 @@ def test_rejection_against_open_loop_gains(operating):
     assert cmrr["cmrr_db"] == pytest.approx(gains["adm_db"] - gains["acm_db"], abs=1.0)
 
 
+def test_rejection_sees_mismatch():
+    # Without mismatch the common-mode gain is a residue; one sample in a few
+    # already brings CMRR and PSRR of VSS tens of dB down, as the _mc rows hold.
+    nominal_cmrr = run_bench(BENCHES / "cmrr.sp", TT, NETLIST)["cmrr_db"]
+    nominal_psrr = run_bench(BENCHES / "psrr.sp", TT, NETLIST)["psrr_vss_db"]
+    cmrr = [run_bench(BENCHES / "cmrr.sp", TT, NETLIST, seed=seed)["cmrr_db"] for seed in (1, 2, 3, 4)]
+    psrr = [run_bench(BENCHES / "psrr.sp", TT, NETLIST, seed=seed)["psrr_vss_db"] for seed in (1, 2, 3, 4)]
+    assert min(cmrr) < nominal_cmrr - 10
+    assert min(psrr) < nominal_psrr - 3
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
@@ -83,21 +102,63 @@ def noise_spectrum():
     return table[:, 0], table[:, 1]
 
 
-def test_noise_against_thermal_hand_sum(operating):
-    # At 10 MHz the flicker noise is under 5 % of the power. The input pair, the
-    # folding sources M4/M5 and the mirror M10/M11 dominate; the cascodes are
-    # degenerated and the bias lines reach both halves alike. The kit's
-    # holistic thermal model gives an excess factor near 1 in moderate
-    # inversion, so gamma = 1 is used.
-    devices, _, _ = operating
-    gm1 = devices["M1"]["gm"]
-    ohms = 1 / gm1 + devices["M4"]["gm"] / gm1 ** 2 + devices["M10"]["gm"] / gm1 ** 2
-    hand = math.sqrt(2 * 4 * BOLTZMANN * (TT.temp + 273.15) * 1.0 * ohms)
+def device_noise(kind, size, terminals, frequency):
+    """Input-referred noise density of one device alone at its operating point, V/sqrt(Hz), and its gm."""
+    model = f"msky130_fd_pr__{kind}"
+    drain, gate, source, body = terminals
+    text = "\n".join([
+        "* one-device noise",
+        corner_header(TT),
+        f"Vg g 0 dc {gate} ac 1",
+        f"Vs s 0 dc {source}",
+        f"Vb b 0 dc {body}",
+        f"Vd dd 0 dc {drain}",
+        "Rd dd d 1 noisy=0",
+        f"X1 d g s b sky130_fd_pr__{kind} {size}",
+        ".control",
+        "op",
+        f"print @m.x1.{model}[gm]",
+        f"noise v(d) Vg lin 2 {frequency * 0.999:g} {frequency:g}",
+        "setplot noise1",
+        "let spot = inoise_spectrum[1]",
+        "print spot",
+        ".endc",
+        ".end",
+        "",
+    ])
+    values = printed_values(run_ngspice(text))
+    return values["spot"], values[f"@m.x1.{model}[gm]"]
 
-    frequency, density = noise_spectrum()
-    assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e7)
-    spot = float(np.interp(1e7, frequency, density))
-    assert spot == pytest.approx(hand, rel=0.3)
+
+@pytest.mark.parametrize("frequency", [1e3, 1e7])
+def test_noise_against_device_sum(operating, frequency):
+    # The input pair, the folding sources M4/M5 and the mirror M10/M11 are the
+    # devices that dominate; the cascodes are degenerated and the bias lines
+    # reach both halves alike. Each device's own input-referred density,
+    # flicker and the kit's thermal excess included, is referred to the input
+    # by its gm over gm1 and summed in power for both halves. At 1 kHz flicker
+    # dominates; at 10 MHz the excess factor over 4 kT / gm is 1.8 for M1 and
+    # 2.7 for M10 at tt, so a textbook gamma of 2/3 reads 1.46 times low.
+    devices, nodes, _ = operating
+    lines = {line.split()[0][1:]: line for line in NETLIST.read_text().splitlines() if line.startswith("X")}
+    vdd, vcm = TT.vdd, TT.vcm
+    terminals = {
+        "M1":  (nodes["xdut.f1"], vcm, nodes["xdut.tail"], 0.0),
+        "M4":  (nodes["xdut.f1"], nodes["xdut.vbp"], vdd, vdd),
+        "M10": (nodes["xdut.s8"], nodes["xdut.mir"], 0.0, 0.0),
+    }
+    gm1 = devices["M1"]["gm"]
+    power = 0.0
+    for name, bias in terminals.items():
+        fields = lines[name].split()
+        density, gm = device_noise(fields[5].removeprefix("sky130_fd_pr__"), " ".join(fields[6:]), bias, frequency)
+        assert gm == pytest.approx(devices[name]["gm"], rel=0.02), name
+        power += 2 * (density * gm / gm1) ** 2
+    hand = math.sqrt(power)
+
+    spectrum_frequency, density = noise_spectrum()
+    assert spectrum_frequency[0] == pytest.approx(1e3) and spectrum_frequency[-1] == pytest.approx(1e7)
+    assert float(np.interp(frequency, spectrum_frequency, density)) == pytest.approx(hand, rel=0.05)
 
 
 def test_noise_figure_integrates_its_spectrum():
@@ -182,11 +243,18 @@ def test_area_leaves_out_dummies_resistors_and_wiring():
     assert gate_area(CELL) == (3.0, 1, 1)
 
 
+def test_area_counts_mult_alone():
+    text = ".subckt ota_fc A\nX1 a b c d sky130_fd_pr__nfet_01v8 W=7.22 L=1 mult=8\n.ends\n"
+    assert gate_area(text)[0] == pytest.approx(57.76)
+
+
 @pytest.mark.parametrize("text, message", [
     ("X1 a b c d sky130_fd_pr__nfet_01v8 W=2 L=0.5\n", "no .subckt"),
     (".subckt ota_fc A\n.ends\n", "holds no transistor"),
     (".subckt ota_fc A\nX1 a b c d sky130_fd_pr__nfet_01v8 L=0.5\n.ends\n", "lacks W or L"),
-    (".subckt ota_fc A\nX1 a b c d sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=1.5\n.ends\n", "m=1.5"),
+    (".subckt ota_fc A\nX1 a b c d sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=1.5\n.ends\n", "multiplier of 1.5"),
+    (".subckt ota_fc A\nX1 a b c d sky130_fd_pr__nfet_01v8 W=2 L=0.5 mult=8 m=2\n.ends\n", "m and mult apart"),
+    (".subckt ota_fc A\nX1 a b c d sky130_fd_pr__nfet_01v8 W=2e-6 L=0.5e-6\n.ends\n", "not in um"),
     (".subckt ota_fc A\nX1 a b c d sky130_fd_pr__nfet_01v8 W=2 L=0.5 junk\n.ends\n", "not a parameter"),
     (".subckt ota_fc A\nX1 a b c sky130_fd_pr__nfet_01v8 W=2 L=0.5\n.ends\n", "four terminals"),
     (".subckt ota_fc A\nM1 a b c d nmos W=2 L=0.5\n.ends\n", "not a kit device"),

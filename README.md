@@ -139,6 +139,6 @@ of the constants. The layout is not committed.
 
 The constants file holds one table for each corner of the specification,
 fitted with that corner's process section, temperature and resistor corner.
-`amats seed` reads the tt table. `amats extract` runs four single-threaded
+`amats seed` reads the tt table. `amats extract` runs two single-threaded
 ngspice runs at a time, which `--jobs N` changes, and prints the time that
 it took.
