@@ -98,11 +98,17 @@ block has no trim yet. The benches are listed below.
 The noise deck selects the sparse solver, because ngspice runs no noise
 analysis under KLU, which the other benches use. `tests/test_bench_figures.py`
 holds each new kind of figure against a second calculation at tt on the
-schematic: slew against I3 / CL and a slew-limited model with unequal
-edges, the rejection ratios against open-loop gains with INN held at the
-buffer's level, noise against a thermal hand sum at 10 MHz, the offset
-sigma against a Pelgrom sum with the kit's matching constants, and the area
-against the sizing file.
+schematic: slew by its steepest slope against I3 / CL and on a slew-limited
+model with unequal edges, the rejection ratios against open-loop gains with
+INN held at the buffer's level, noise at 1 kHz and 10 MHz against the sum of
+the input pair's, the folding sources' and the mirror's own densities, each
+from a run of that device alone, the offset sigma against a Pelgrom sum with
+the kit's matching constants, and the area against the sizing file.
+
+Without mismatch the common-mode gain is a numerical residue, so the
+project adds the rows psrr_vdd_mc, psrr_vss_mc and cmrr_mc, which hold the
+rejection ratios over the 40 mismatch samples at tt. Like the specification's
+rejection rows they are stretch rows.
 
 ## 5. Generators
 
