@@ -14,17 +14,23 @@ from amats.files import read_toml
 from amats.process import load_constants
 from amats.seed.folded_cascode import predict, read_vector
 from amats.sizing import read_sizing
-from amats.spice import corners_from_limits, operating_point
+from amats.spice import OP_DECK, corners_from_limits, operating_point, run_bench
 from amats.topology import OTA_FC, START_UP
 
-CORNERS     = ("tt", "ss_hot", "ff_cold")
+BLOCK       = "ota_fc"
 COMPARED    = tuple(device.name for device in OTA_FC if device not in START_UP)
-QUANTITIES  = ("id", "gm", "vds", "vdsat", "margin")
+RATIOS      = ("id", "gm", "vds", "vdsat")
+DEVICE      = RATIOS + ("margin",)
+FIGURES     = ("slew", "gain", "idd")
+QUANTITIES  = DEVICE + FIGURES
 FACTOR      = 2.0
 FLOOR       = 0.1
 HASH_DIGITS = 12
+JOBS        = 2
 MISS_ROW    = re.compile(r"^plan:miss:[a-z0-9_]+$")
 MISS_KEYS   = ("corner", "device", "quantity", "row")
+AC_DECK     = OP_DECK.parent / "ac.sp"
+SLEW_DECK   = OP_DECK.parent / "slew.sp"
 
 
 class CheckSeedError(AmatsError):
@@ -76,8 +82,13 @@ class Outcome:
 
     @property
     def largest(self):
-        ratios = [entry for entry in self.comparisons if entry.quantity != "margin"]
+        """Largest ratio of ID, gm, VDS or Vdsat over every device and corner."""
+        ratios = [entry for entry in self.comparisons if entry.quantity in RATIOS]
         return max(ratios, key=lambda entry: entry.factor)
+
+    def largest_of(self, quantity):
+        return max((entry for entry in self.comparisons if entry.quantity == quantity),
+                   key=lambda entry: entry.factor)
 
 
 # ------------------------------------------------------------------------------
@@ -100,6 +111,7 @@ def agrees(quantity, predicted, simulated):
 
 
 def compare(corner, prediction, operating):
+    """ID, gm, VDS, Vdsat and margin of every device but the start-up."""
     comparisons = []
     for name in COMPARED:
         if name not in prediction.devices:
@@ -118,9 +130,28 @@ def compare(corner, prediction, operating):
             }
         except KeyError as error:
             raise CheckSeedError(f"{name}: the operating point at {corner} lacks {error}") from error
-        for quantity in QUANTITIES:
+        for quantity in DEVICE:
             comparisons.append(Comparison(corner, name, quantity, *values[quantity]))
     return comparisons
+
+
+def figure(values, name, bench, corner):
+    if name not in values:
+        raise CheckSeedError(f"the {bench} bench printed no {name} at {corner}")
+    return values[name]
+
+
+def compare_block(corner, prediction, idd_ua, ac, slew):
+    """Slew rate, DC gain and supply current of the block against its benches."""
+    # The 20 % to 80 % slope reads under I3 / CL because part of each edge
+    # settles linearly.
+    edge = min(figure(slew, "sr_rise_vus", "slew", corner), figure(slew, "sr_fall_vus", "slew", corner))
+    gain = 10 ** (figure(ac, "dc_gain_db", "ac", corner) / 20)
+    return [
+        Comparison(corner, BLOCK, "slew", prediction.slew, edge * 1e6),
+        Comparison(corner, BLOCK, "gain", prediction.gain, gain),
+        Comparison(corner, BLOCK, "idd",  prediction.idd, idd_ua * 1e-6),
+    ]
 
 
 # ------------------------------------------------------------------------------
@@ -139,7 +170,7 @@ def pending_rows(path):
     return rows
 
 
-def read_misses(path, pending_path):
+def read_misses(path, pending_path, corners):
     data = read_toml(path, CheckSeedError, "misses")
     entries = data.get("miss", [])
     extra = set(data) - {"miss"}
@@ -154,12 +185,14 @@ def read_misses(path, pending_path):
         if not all(isinstance(entry[key], str) for key in MISS_KEYS):
             raise CheckSeedError(f"{where}: every value must be a string")
         miss = Miss(**{key: entry[key] for key in MISS_KEYS})
-        if miss.corner not in CORNERS:
-            raise CheckSeedError(f"{where}: corner {miss.corner!r} is not one of {', '.join(CORNERS)}")
-        if miss.device not in COMPARED:
-            raise CheckSeedError(f"{where}: device {miss.device!r} has no predicted current")
+        if miss.corner not in corners:
+            raise CheckSeedError(f"{where}: corner {miss.corner!r} is not one of {', '.join(corners)}")
         if miss.quantity not in QUANTITIES:
             raise CheckSeedError(f"{where}: quantity {miss.quantity!r} is not one of {', '.join(QUANTITIES)}")
+        if miss.quantity in FIGURES and miss.device != BLOCK:
+            raise CheckSeedError(f"{where}: {miss.quantity} is a figure of {BLOCK}, not of {miss.device!r}")
+        if miss.quantity in DEVICE and miss.device not in COMPARED:
+            raise CheckSeedError(f"{where}: device {miss.device!r} has no predicted current")
         if not MISS_ROW.match(miss.row):
             raise CheckSeedError(f"{where}: row {miss.row!r} is not a plan:miss:NAME key")
         if miss.row not in rows:
@@ -199,30 +232,35 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:HASH_DIGITS]
 
 
+def simulate(corner, netlist_path):
+    devices, _, idd_ua = operating_point(corner, netlist_path)
+    ac = run_bench(AC_DECK, corner, netlist_path)
+    slew = run_bench(SLEW_DECK, corner, netlist_path)
+    return devices, idd_ua, ac, slew
+
+
 def check_seed(sizing_path, vector_path, netlist_path, constants_path, limits_path, misses_path, pending_path):
     sizing = read_sizing(sizing_path)
     vector = read_vector(vector_path)
-    misses = read_misses(misses_path, pending_path)
+    corners = corners_from_limits(limits_path)
+    misses = read_misses(misses_path, pending_path, [corner.name for corner in corners])
     if not Path(netlist_path).is_file():
         raise CheckSeedError(f"{netlist_path}: no such netlist")
-    known = {corner.name: corner for corner in corners_from_limits(limits_path)}
-    absent = [name for name in CORNERS if name not in known]
-    if absent:
-        raise CheckSeedError(f"{limits_path}: no corner {', '.join(absent)}")
-    corners = [known[name] for name in CORNERS]
 
     predictions = {}
     for corner in corners:
         constants = load_constants(constants_path, corner=corner.name)
         predictions[corner.name] = predict(sizing, vector, constants, corner.vdd, corner.vcm)
 
-    # Three ngspice runs at a time, the share of the machine that one job may take
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        points = list(pool.map(lambda corner: operating_point(corner, netlist_path), corners))
+    # Corners run two at a time, each with its op, ac and slew runs in turn
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(lambda corner: simulate(corner, netlist_path), corners))
 
     comparisons, simulated_iref = [], {}
-    for corner, (devices, _, _) in zip(corners, points):
-        comparisons += compare(corner.name, predictions[corner.name], devices)
+    for corner, (devices, idd_ua, ac, slew) in zip(corners, results):
+        prediction = predictions[corner.name]
+        comparisons += compare(corner.name, prediction, devices)
+        comparisons += compare_block(corner.name, prediction, idd_ua, ac, slew)
         simulated_iref[corner.name] = abs(devices["MR2"]["id"])
     unlisted, stale = judge(comparisons, misses)
     return Outcome(corners, comparisons, misses, unlisted, stale, predictions, simulated_iref)
@@ -242,13 +280,22 @@ def require_listed(outcome, misses_path):
 # Report
 # ------------------------------------------------------------------------------
 
-UNITS = {"id": ("uA", 1e6, 2), "gm": ("uS", 1e6, 1), "vds": ("V", 1, 3), "vdsat": ("V", 1, 3), "margin": ("V", 1, 3)}
-TITLES = {"id": "ID", "gm": "gm", "vds": "VDS", "vdsat": "Vdsat", "margin": "Margin"}
+UNITS = {"id": ("uA", 1e6, 2), "gm": ("uS", 1e6, 1), "vds": ("V", 1, 3), "vdsat": ("V", 1, 3), "margin": ("V", 1, 3),
+         "slew": ("V/us", 1e-6, 2), "gain": ("dB", 1, 2), "idd": ("uA", 1e6, 1)}
+TITLES = {"id": "ID", "gm": "gm", "vds": "VDS", "vdsat": "Vdsat", "margin": "Margin",
+          "slew": "Slew rate", "gain": "DC gain", "idd": "IDD"}
+
+
+def shown(quantity, value):
+    """A value in the report's unit; a gain is shown in dB."""
+    unit, scale, digits = UNITS[quantity]
+    if quantity == "gain":
+        return f"{20 * math.log10(value):.{digits}f}" if value > 0 else "none"
+    return f"{value * scale:.{digits}f}"
 
 
 def cell(entry, listed):
-    unit, scale, digits = UNITS[entry.quantity]
-    text = f"{entry.predicted * scale:.{digits}f} / {entry.simulated * scale:.{digits}f} / "
+    text = f"{shown(entry.quantity, entry.predicted)} / {shown(entry.quantity, entry.simulated)} / "
     if entry.quantity == "margin" and not (entry.predicted > FLOOR and entry.simulated > FLOOR):
         text += f"{(entry.predicted - entry.simulated) * 1e3:+.0f} mV"
     elif entry.predicted <= 0 or entry.simulated <= 0:
@@ -262,10 +309,11 @@ def cell(entry, listed):
 
 def report(outcome, inputs, version):
     listed = {miss.key for miss in outcome.misses}
+    entries = {entry.key: entry for entry in outcome.comparisons}
     corners = outcome.corners
     names = ", ".join(corner.name for corner in corners[:-1]) + f" and {corners[-1].name}"
     lines = [
-        "# Seed model against the ngspice operating point",
+        "# Seed model against the ngspice benches",
         "",
         f"Generated by `amats check-seed` at {names} with {version}. Rerun `make check-seed` instead of "
         "editing this file.",
@@ -275,24 +323,43 @@ def report(outcome, inputs, version):
         "| Input | File | sha256 |",
         "|---|---|---|",
     ]
-    lines += [f"| {role} | {path} | {digest(path)} |" for role, path in inputs]
+    lines += [f"| {role} | {name} | {digest(path)} |" for role, name, path in inputs]
     lines += [
         "",
         "## 1. Comparison",
         "",
-        "At each corner the seed model takes the committed sizes with the corner's constants, supply and",
-        "input common mode. The op bench is a unity-gain buffer, so the output sits at the common mode too.",
-        "Iref comes from RS through the EKV core, every other current from Iref by the seed's ratios, and",
-        "gm, Vdsat and the node voltages from the square law.",
+        "At each corner of the limits file the seed model takes the committed sizes with the corner's",
+        "constants, supply and input common mode. Every bench runs on the schematic netlist. The op bench",
+        "is a unity-gain buffer, so the output sits at the common mode too. Iref comes from RS through the",
+        "EKV core and every other current from Iref by the seed's ratios. Vdsat and the node voltages come",
+        "from the square law, and gm is the lesser of the square law and the weak-inversion bound ID / (n Ut).",
         "",
         "ID, gm, |VDS| and |Vdsat| must agree with the operating point within a factor of 2. The margin",
         "|VDS| - |Vdsat| is held to a factor of 2 where both values exceed 100 mV and to 100 mV of",
-        "difference otherwise. A value outside the rule is marked as a listed or an unlisted miss. The check",
-        "fails on an unlisted miss and on a listed one that agrees. The start-up devices MST1 to MST4 carry",
-        "no predicted current and are not compared.",
+        "difference otherwise. The start-up devices MST1 to MST4 carry no predicted current and are not",
+        "compared.",
+        "",
+        "Three figures of the block are held to the same factor of 2. The slew rate I3 / CL is compared",
+        "with the lesser of sr_rise_vus and sr_fall_vus of the slew bench. The gain of step 9, taken with",
+        "the predicted currents, gm and lambda, is compared with dc_gain_db of the ac bench as a ratio of",
+        "linear gains. IDD, the sum of every PMOS branch from VDD, is compared with idd_ua of the op bench.",
+        "",
+        "A value outside the rule is marked as a listed or an unlisted miss. The check fails on an",
+        "unlisted miss and on a listed one that agrees.",
+        "",
+        "## 2. Block figures",
+        "",
+        "The table below gives the predicted and simulated figures of the block at each corner with their",
+        "ratio. The gain is shown in dB, and its ratio is that of the linear gains.",
+        "",
+        "| Corner | " + " | ".join(f"{TITLES[q]} ({UNITS[q][0]})" for q in FIGURES) + " |",
+        "|---|" + "---|" * len(FIGURES),
     ]
+    for corner in corners:
+        cells = [cell(entries[(corner.name, BLOCK, quantity)], listed) for quantity in FIGURES]
+        lines.append(f"| {corner.name} | " + " | ".join(cells) + " |")
 
-    section = 2
+    section = 3
     for corner in corners:
         prediction = outcome.predictions[corner.name]
         simulated = outcome.simulated_iref[corner.name]
@@ -302,32 +369,41 @@ def report(outcome, inputs, version):
             "",
             f"At {corner.name} (process {corner.process}, {corner.vdd:.2f} V, {corner.temp:g} C, res {corner.res}) "
             f"RS is {prediction.rs / 1e3:.3f} kOhm and Iref is predicted at {prediction.iref * 1e6:.3f} uA against "
-            f"{simulated * 1e6:.3f} uA in MR2. The predicted I3 is {prediction.i3 * 1e6:.2f} uA, which gives a "
-            f"slew rate of {prediction.slew / 1e6:.2f} V/us into {prediction.i3 / prediction.slew * 1e12:.0f} pF.",
+            f"{simulated * 1e6:.3f} uA in MR2. The predicted I3 is {prediction.i3 * 1e6:.2f} uA.",
             "",
             "The table below gives each device's predicted and simulated values and their ratio, or for a "
             "margin held to 100 mV their difference.",
             "",
-            "| Device | " + " | ".join(f"{TITLES[q]} ({UNITS[q][0]})" for q in QUANTITIES) + " |",
-            "|---|" + "---|" * len(QUANTITIES),
+            "| Device | " + " | ".join(f"{TITLES[q]} ({UNITS[q][0]})" for q in DEVICE) + " |",
+            "|---|" + "---|" * len(DEVICE),
         ]
-        entries = {entry.key: entry for entry in outcome.comparisons if entry.corner == corner.name}
         for name in COMPARED:
-            cells = [cell(entries[(corner.name, name, quantity)], listed) for quantity in QUANTITIES]
+            cells = [cell(entries[(corner.name, name, quantity)], listed) for quantity in DEVICE]
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         section += 1
 
     largest = outcome.largest
-    unit, scale, digits = UNITS[largest.quantity]
+    unit = UNITS[largest.quantity][0]
     lines += [
         "",
         f"## {section}. Summary",
         "",
         f"The largest ratio of ID, gm, VDS or Vdsat is {largest.factor:.2f}, for {TITLES[largest.quantity]} of "
-        f"{largest.device} at {largest.corner} ({largest.predicted * scale:.{digits}f} {unit} predicted against "
-        f"{largest.simulated * scale:.{digits}f} {unit} simulated).",
+        f"{largest.device} at {largest.corner} ({shown(largest.quantity, largest.predicted)} {unit} predicted "
+        f"against {shown(largest.quantity, largest.simulated)} {unit} simulated).",
         "",
+        "The largest ratio of each quantity over the devices and corners is given below, for the gain as a "
+        "ratio of linear gains.",
+        "",
+        "| Quantity | Device | Corner | Predicted | Simulated | Ratio |",
+        "|---|---|---|---|---|---|",
     ]
+    for quantity in RATIOS + FIGURES:
+        entry = outcome.largest_of(quantity)
+        unit = UNITS[quantity][0]
+        lines.append(f"| {TITLES[quantity]} | {entry.device} | {entry.corner} | {shown(quantity, entry.predicted)} "
+                     f"{unit} | {shown(quantity, entry.simulated)} {unit} | {entry.factor:.2f} |")
+    lines.append("")
     if outcome.misses:
         lines += [
             "The listed misses are given below with their rows in signoff/pending.",
@@ -335,13 +411,12 @@ def report(outcome, inputs, version):
             "| Corner | Device | Quantity | Predicted | Simulated | Row |",
             "|---|---|---|---|---|---|",
         ]
-        entries = {entry.key: entry for entry in outcome.comparisons}
         for miss in outcome.misses:
             entry = entries[miss.key]
-            unit, scale, digits = UNITS[miss.quantity]
+            unit = UNITS[miss.quantity][0]
             lines.append(f"| {miss.corner} | {miss.device} | {TITLES[miss.quantity]} | "
-                         f"{entry.predicted * scale:.{digits}f} {unit} | {entry.simulated * scale:.{digits}f} {unit} | "
-                         f"{miss.row} |")
+                         f"{shown(miss.quantity, entry.predicted)} {unit} | "
+                         f"{shown(miss.quantity, entry.simulated)} {unit} | {miss.row} |")
     else:
         lines.append("No miss is listed.")
     if outcome.unlisted or outcome.stale:
@@ -351,7 +426,9 @@ def report(outcome, inputs, version):
 
 def write_report(args):
     """Compare, write the report whatever the verdict, and give the outcome."""
-    inputs = [("sizing", args.sizing), ("netlist", args.netlist), ("constants", args.constants)]
+    inputs = [(role, path, path) for role, path in (("sizing", args.sizing), ("netlist", args.netlist),
+                                                   ("constants", args.constants), ("limits", args.limits))]
+    inputs += [(f"{deck.stem} bench", f"benches/{deck.name}", deck) for deck in (OP_DECK, AC_DECK, SLEW_DECK)]
     outcome = check_seed(args.sizing, args.vector, args.netlist, args.constants, args.limits, args.misses,
                          args.pending)
     text = report(outcome, inputs, ngspice_version())

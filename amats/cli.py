@@ -32,9 +32,11 @@ def check_seed(args):
     from amats.checkseed import require_listed, write_report
     outcome = write_report(args)
     largest = outcome.largest
+    figures = ", ".join(f"{entry.quantity} {entry.factor:.2f} at {entry.corner}"
+                        for entry in map(outcome.largest_of, ("slew", "gain", "idd")))
     print(f"check-seed: {len(outcome.comparisons)} comparisons, {len(outcome.misses)} listed misses, "
           f"largest ratio {largest.factor:.2f} ({largest.quantity} of {largest.device} at {largest.corner}); "
-          f"wrote {args.out}")
+          f"{figures}; wrote {args.out}")
     require_listed(outcome, args.misses)
 
 
@@ -81,7 +83,7 @@ def parser():
     command.add_argument("--constants", default="data/sky130_square_law.toml")
     command.set_defaults(run=seed)
 
-    command = commands.add_parser("check-seed", help="seed model against the ngspice operating point at three corners")
+    command = commands.add_parser("check-seed", help="seed model against the ngspice benches at every corner")
     command.add_argument("--sizing", default="designs/ota_fc/sizing.toml")
     command.add_argument("--vector", default="designs/ota_fc/vector.toml")
     command.add_argument("--netlist", default="cells/ota_fc.spice")

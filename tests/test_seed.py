@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from amats.process import load_constants
-from amats.seed.folded_cascode import SeedError, read_vector, seed, sizing_text
+from amats.seed.folded_cascode import Device, SeedError, gm_of, read_vector, seed, sizing_text, voltage_gain
 from amats.topology import KINDS, MIN_W, OTA_FC
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,6 +104,44 @@ def test_core_against_hand_calculation(constants):
     # l = (12.73 kOhm - heads) / (kOhm per um), within one grid step
     per_um, head = constants.resistor("res_high_po_0p35")
     assert result.resistor.l == pytest.approx((result.resistor.ohms - head) / per_um, abs=0.005)
+
+
+# ------------------------------------------------------------------------------
+# gm and gain
+# ------------------------------------------------------------------------------
+
+KP, WL, N, UT = 200e-6, 8.0, 1.4, 0.025852
+
+# Square law and weak-inversion bound meet at I = 2 K' W/L (n Ut)^2, 4.19 uA here
+CROSSOVER = 2 * KP * WL * (N * UT) ** 2
+
+
+@pytest.mark.parametrize("scale", [1.01, 0.99])
+def test_gm_either_side_of_the_crossover(scale):
+    # Square law 1 % over the bound, then 1 % under it
+    current = CROSSOVER / scale ** 2
+    square_law = math.sqrt(2 * KP * WL * current)
+    assert square_law == pytest.approx(scale * current / (N * UT))
+    expected = square_law if scale < 1 else current / (N * UT)
+    assert gm_of(current, KP, WL, N, UT) == pytest.approx(expected, rel=1e-12)
+
+
+class Lambda:
+    def lam(self, kind, l):
+        return 0.05
+
+
+def test_gain_against_hand_calculation():
+    # rds = 1 / (0.05 * 10 uA) = 2 MOhm for every device, gm1 100 uS and gm7 = gm9 = 50 uS
+    devices = {name: Device(name, "nfet_01v8", 10e-6, 1.0, 1.0, gm=50e-6) for name in ("M2", "M5", "M7", "M9", "M11")}
+    devices["M1"] = Device("M1", "nfet_01v8", 10e-6, 1.0, 1.0, gm=100e-6)
+    gain, r9, r_ii = voltage_gain(devices, Lambda())
+
+    # R9 = 50 uS 2 MOhm 2 MOhm = 200 MOhm; upper = 100 (2 MOhm || 2 MOhm) = 100 MOhm; R_II = 66.7 MOhm
+    # k = 200 MOhm 1 uS / 100 = 2, so gain = (2 + 2) / (2 + 4) 100 uS 66.7 MOhm = 4444
+    assert r9 == pytest.approx(200e6)
+    assert r_ii == pytest.approx(200e6 / 3)
+    assert gain == pytest.approx(4 / 6 * 100e-6 * 200e6 / 3)
 
 
 def test_mirrors_copy_current_density(constants):

@@ -18,6 +18,10 @@
 #   step 7  the square root is closed before VT1.
 #   step 8  is a lower bound on (W/L)4 and (W/L)5, so the larger of the
 #           source overdrive's W/L and step 8 is kept.
+#   step 9  gm of every device is the lesser of sqrt(2 K' W/L ID) and the
+#           weak-inversion bound ID / (n Ut), because the input pair, MR1,
+#           MR2 and the PMOS cascodes run in moderate or weak inversion.
+#   step 10 IDD is the sum of every PMOS branch from VDD.
 #
 # The constant-gm core is sized from the gm that step 6 needs. MR1 sits at
 # the length and current density of M1, so gm of MR1 is gm1 * Iref / I1,
@@ -28,8 +32,9 @@
 # vector's ugb_mhz (28.2 MHz at tt on the schematic against 29.4 MHz for v1).
 # The core's current follows from RS and MR1 in the simulator, not from
 # sr_vus, so the seed's currents are targets. predict() takes a committed
-# sizing to a corner and gives Iref from RS, every current from Iref and the
-# devices' operating points, for comparison with ngspice.
+# sizing to a corner and gives Iref from RS, every current from Iref, the
+# devices' operating points, the gain of step 9 and IDD, for comparison with
+# ngspice.
 import math
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -40,7 +45,7 @@ from scipy.optimize import brentq
 from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.sizing import ResistorSize, Size
-from amats.topology import DEVICES, GRID, MAX_L, MIN_W
+from amats.topology import DEVICES, GRID, MAX_L, MIN_W, OTA_FC
 
 NFET, PFET, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 RESISTOR = "res_high_po_0p35"
@@ -123,6 +128,10 @@ class Prediction:
     rs: float
     i3: float
     slew: float
+    gain: float
+    r9: float
+    r_ii: float
+    idd: float
     devices: dict
     nodes: dict
 
@@ -202,8 +211,14 @@ def wl_of(current, kp, vov):
     return 2 * current / (kp * vov ** 2)
 
 
-def gm_of(current, kp, wl):
-    return math.sqrt(2 * kp * wl * current)
+def gm_of(current, kp, wl, n, ut):
+    # Square law in strong inversion, capped by the weak-inversion bound
+    return min(math.sqrt(2 * kp * wl * current), current / (n * ut))
+
+
+def device_gm(device, constants):
+    kind, l = device.kind, device.l
+    return gm_of(device.current, constants.kp(kind, l), device.wl, constants.n(kind, l), constants.ut)
 
 
 def finite(name, value):
@@ -338,7 +353,7 @@ def node_voltages(devices, constants, levels, v_rs):
 # ------------------------------------------------------------------------------
 
 def seed(vector, constants):
-    kp, vt, lam = constants.kp, constants.vt, constants.lam
+    kp, vt = constants.kp, constants.vt
     v, lengths, vov, core = vector, vector.lengths, vector.overdrive, vector.core
     cl = v.cl_pf * 1e-12
     notes = []
@@ -416,7 +431,7 @@ def seed(vector, constants):
         finite(device.name, device.wl)
         if device.current > 0:
             device.vdsat = square_law_vov(device.current, kp(device.kind, device.l), device.wl)
-            device.gm = gm_of(device.current, kp(device.kind, device.l), device.wl)
+            device.gm = device_gm(device, constants)
 
     # 3, 4 and 7. margins that the ranges leave, at the output's and the inputs' limits
     levels = Levels(v.vdd, v.vcm, v.vic_min, v.vout_min, v.vout_max)
@@ -425,17 +440,10 @@ def seed(vector, constants):
         devices[name].vds = value
 
     # 9. differential voltage gain
-    def rds(name):
-        return 1 / (lam(devices[name].kind, devices[name].l) * devices[name].current)
+    gain, r9, r_ii = voltage_gain(devices, constants)
 
-    r9 = devices["M9"].gm * rds("M9") * rds("M11")
-    upper = devices["M7"].gm * rds("M7") * parallel(rds("M2"), rds("M5"))
-    r_ii = parallel(r9, upper)
-    k9 = r9 * (1 / rds("M2") + 1 / rds("M4")) / (devices["M7"].gm * rds("M7"))
-    gain = (2 + k9) / (2 + 2 * k9) * devices["M1"].gm * r_ii
-
-    # 10. supply current and power, the core and every bias leg counted
-    idd = i4 + i5 + 2 * iref + i_vbn + i_vbp + i_vcp + i_vcn
+    # 10. supply current and power
+    idd = supply_current(devices)
     power = v.vdd * idd
 
     # fingers: whole-number current ratios inside each group
@@ -462,6 +470,25 @@ def seed(vector, constants):
     return result
 
 
+def voltage_gain(devices, constants):
+    """Gain, R9 and R_II of step 9 from each device's current, gm and lambda."""
+    def rds(name):
+        device = devices[name]
+        return 1 / (constants.lam(device.kind, device.l) * device.current)
+
+    r9 = devices["M9"].gm * rds("M9") * rds("M11")
+    upper = devices["M7"].gm * rds("M7") * parallel(rds("M2"), rds("M5"))
+    r_ii = parallel(r9, upper)
+    k9 = r9 * (1 / rds("M2") + 1 / rds("M5")) / (devices["M7"].gm * rds("M7"))
+    gain = (2 + k9) / (2 + 2 * k9) * devices["M1"].gm * r_ii
+    return gain, r9, r_ii
+
+
+def supply_current(devices):
+    return sum(devices[entry.name].current for entry in OTA_FC
+               if entry.source == "VDD" and entry.name in devices)
+
+
 def resistor_seed(ohms, constants, notes):
     per_um, head = constants.resistor(RESISTOR)
     length = snap((ohms - head) / per_um)
@@ -483,7 +510,11 @@ MAX_BODY_UM = 40.0
 # The core runs near weak inversion, where the square law misses Iref by
 # about 5x (1.0 uA against 5.0 uA in ngspice at tt), so the core alone uses
 # the EKV interpolation. Its weak-inversion limit is Iref = n Ut ln(K) / RS.
-# The other devices keep the square law of the seed.
+# The other devices keep the seed's square-law Vdsat and its gm.
+#
+# K' is a square-law fit, and EKV's strong-inversion limit is
+# ID = beta / (2n) (VGS - VT)^2, so beta = n K' W/L and the specific current
+# is 2 n^2 K' (W/L) Ut^2.
 
 def resistance(size, constants):
     per_um, head = constants.resistor(size.kind)
@@ -492,7 +523,8 @@ def resistance(size, constants):
 
 def ekv_vgs(current, size, constants, vt):
     n, ut = constants.n(size.kind, size.l), constants.ut
-    inversion = current / (2 * n * constants.kp(size.kind, size.l) * (size.w / size.l) * ut ** 2)
+    specific = 2 * n ** 2 * constants.kp(size.kind, size.l) * (size.w / size.l) * ut ** 2
+    inversion = current / specific
     return vt + 2 * n * ut * math.log(math.expm1(math.sqrt(inversion)))
 
 
@@ -521,7 +553,7 @@ def core_current(mr1, mr2, rs, constants):
 
 
 def predict(sizing, vector, constants, vdd, vcm):
-    """Iref from RS, every current from Iref, and the operating points of a sizing.
+    """Iref from RS, every current from Iref, the operating points, gain and IDD of a sizing.
 
     The op bench is a unity-gain buffer, so the inputs and the output sit at vcm.
     """
@@ -531,17 +563,19 @@ def predict(sizing, vector, constants, vdd, vcm):
     devices = {}
     for name, current in branch_currents(iref, vector.core).items():
         size = sizing[name]
-        wl = size.w / size.l
-        kp = constants.kp(size.kind, size.l)
-        devices[name] = Device(name, size.kind, current, wl, size.l, gm=gm_of(current, kp, wl),
-                               vdsat=square_law_vov(current, kp, wl), w=size.w, nf=size.nf)
+        device = Device(name, size.kind, current, size.w / size.l, size.l, w=size.w, nf=size.nf)
+        device.vdsat = square_law_vov(current, constants.kp(size.kind, size.l), device.wl)
+        device.gm = device_gm(device, constants)
+        devices[name] = device
 
     nodes, vds = node_voltages(devices, constants, Levels(vdd, vcm, vcm, vcm, vcm), iref * rs)
     for name, value in vds.items():
         devices[name].vds = value
 
+    gain, r9, r_ii = voltage_gain(devices, constants)
     i3 = devices["M3"].current
-    return Prediction(iref, rs, i3, i3 / (vector.cl_pf * 1e-12), devices, nodes)
+    return Prediction(iref, rs, i3, i3 / (vector.cl_pf * 1e-12), gain, r9, r_ii, supply_current(devices),
+                      devices, nodes)
 
 
 def sizes_of(result):
@@ -580,20 +614,20 @@ def sizing_text(result, vector_path, constants_path):
         "# Do not edit: change the vector and rerun make seed.",
         "#",
         "# The currents of the devices are the sizing's targets, taken from sr_vus.",
-        "# iref_ua, i3_ua and sr_vus of [prediction] come from RS and the drawn",
-        "# sizes at tt, so they are what the core sets. The gain, IDD and power",
-        "# follow the targets.",
+        "# iref_ua, i3_ua and sr_pred_vus of [prediction] come from RS and the",
+        "# drawn sizes at tt, so they are what the core sets. The gain, IDD and",
+        "# power follow the targets.",
         "",
         "[prediction]",
-        f"gain_db   = {result.gain_db:.2f}",
-        f"r9_mohm   = {result.r9 / 1e6:.3f}",
-        f"r_ii_mohm = {result.r_ii / 1e6:.3f}",
-        f"idd_ua    = {result.idd * 1e6:.2f}",
-        f"power_uw  = {result.power * 1e6:.1f}",
-        f"rs_kohm   = {result.resistor.ohms / 1e3:.3f}",
-        f"iref_ua   = {result.prediction.iref * 1e6:.3f}",
-        f"i3_ua     = {result.prediction.i3 * 1e6:.2f}",
-        f"sr_vus    = {result.prediction.slew / 1e6:.2f}",
+        f"gain_db     = {result.gain_db:.2f}",
+        f"r9_mohm     = {result.r9 / 1e6:.3f}",
+        f"r_ii_mohm   = {result.r_ii / 1e6:.3f}",
+        f"idd_ua      = {result.idd * 1e6:.2f}",
+        f"power_uw    = {result.power * 1e6:.1f}",
+        f"rs_kohm     = {result.resistor.ohms / 1e3:.3f}",
+        f"iref_ua     = {result.prediction.iref * 1e6:.3f}",
+        f"i3_ua       = {result.prediction.i3 * 1e6:.2f}",
+        f"sr_pred_vus = {result.prediction.slew / 1e6:.2f}",
         "",
     ]
     for name, value in result.nodes.items():

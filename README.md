@@ -122,7 +122,7 @@ concerned, and the command exits with status 1.
 | `amats study temperature` | `make study` | no file (UGB at tt from -40 C to 125 C and its ratio are printed) |
 | `amats rails` | `make rails` | no file (the supply drop between matched halves of the rc-extracted netlist is printed; over 0.1 mV at the input it fails) |
 | `amats datasheet` | `make datasheet` | `doc/ota_fc.rst`, from the folder of the last sign-off run |
-| `amats check-seed` | `make check-seed` | `doc/seed_vs_op.md` (the seed model against the operating point at tt, ss_hot and ff_cold; a miss not listed in `designs/ota_fc/seed_misses.toml` fails) |
+| `amats check-seed` | `make check-seed` | `doc/seed_vs_op.md` (the seed model against the op, ac and slew benches at every corner of the limits; a miss not listed in `designs/ota_fc/seed_misses.toml` fails) |
 
 The first three files and `doc/seed_vs_op.md` are generated and committed
 with their generators. pytest holds the committed report equal to a fresh
