@@ -576,3 +576,115 @@ the start-up starting the core after both ramps at every corner and
 drawing under 1 uA once it conducts; 149 mV of tail headroom at 0.90 V
 input at ss_cold; dc_gain_range of at least 64.0 dB; the whole-number
 finger ratios; and the saturation check failing on bad input.
+
+8. Review of the step-2 change
+==============================
+
+The step-2 change (constants and the subthreshold slope at every corner,
+the seed's core current from RS, the seed held against the operating point,
+the slew, psrr, cmrr, noise, offset and area benches with their second
+calculations, and ``mult`` on the kit devices) was given to one fresh
+reviewer with the requirements, the plan and a description of the change,
+at commit 437be9a. The reviewer ran the project's functions at all seven
+corners on the schematic, and the cmrr and psrr benches over 40 mismatch
+seeds at four corners; it did not run the sign-off. Its failing cases are
+below.
+
+.. list-table:: Findings on the step-2 change
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ``amats check-seed`` ran at tt, ss_hot and ff_cold only. At ss_cold
+       gm of M6 and M7 missed by 2.26 and 2.23 times and gm of MR2 by
+       3.38, and at ff_hot the margin of MB5 by 2.36 times; the misses
+       file could not even list them.
+     - high
+     - The check takes all seven corners from the limits file.
+     - ``tests/test_checkseed.py``, which reruns the check and holds
+       the seed's report equal to a fresh one.
+   * - G2
+     - The cmrr and psrr rows are judged without mismatch. Over 40
+       schematic samples CMRR fell to 61.1 dB to 63.6 dB and PSRR of VSS
+       to 61.1 dB to 62.0 dB against 104 dB and 72 dB nominal, and the
+       nominal CMRR at ss_hot moved from 87.6 dB to 92.9 dB between two
+       extractions of one layout.
+     - high
+     - The rows ``psrr_vdd_mc``, ``psrr_vss_mc`` and ``cmrr_mc`` hold the
+       figures over the 40 samples at tt on the extracted layout, every
+       sample at least 60 dB. They are stretch rows, as the
+       specification's rejection rows are.
+     - The sign-off's spec check, and
+       ``tests/test_bench_figures.py::test_rejection_sees_mismatch``.
+   * - G3
+     - The seed took the square-law gm in weak inversion, 3.07 times the
+       simulated gm of MR2 at tt, although the change extracts n.
+     - medium
+     - gm is the lesser of the square law and ID / (n Ut) in the seed and
+       in its prediction. Every gm then agrees within 1.74 times.
+     - ``tests/test_seed.py`` (both sides of the crossover) and
+       ``amats check-seed``.
+   * - G4
+     - The slew prediction was written at tt only and never held against
+       the slew bench; at ss_cold it reads 1.47 times the bench.
+     - medium
+     - check-seed runs the slew bench at every corner against I3 / CL of
+       the prediction; the sizing file's figure is named ``sr_pred_vus``.
+     - ``amats check-seed`` (1.14 to 1.52 times).
+   * - G5
+     - The seed's gain (85.24 dB against 71.13 dB at tt) and supply
+       current were not compared.
+     - medium
+     - Both are compared at every corner. The gain misses by 2.78 to
+       8.73 times, because lambda is fitted from 0.6 V to 1.2 V of VDS
+       while M5 and M11 sit at 0.18 V to 0.32 V, where their gds is 2.6
+       to 6.3 times lambda x ID.
+     - ``plan:miss:seed_gain``; the supply current agrees within 1.15
+       times.
+   * - G6
+     - The slew test accepted 0.65 to 1.0 of I3 / CL, so a load 1.3 times
+       too large passed, and the noise test passed only with a gamma of 1
+       chosen for it; flicker noise had no second calculation.
+     - medium
+     - The slew test holds the steepest slope to 0.85 to 1.0 of I3 / CL.
+       The noise test sums the own input-referred density of M1, M4 and
+       M10, each from a run of that device alone, and agrees within 5 %
+       at 1 kHz and 10 MHz (within 1 % when written).
+     - ``tests/test_bench_figures.py``.
+   * - G7
+     - The EKV specific current was 2 n K' (W/L) Ut^2, which with K' from
+       a square-law fit is n times too small; Iref read 14.7 % high at
+       ss_hot.
+     - low
+     - 2 n^2 K' (W/L) Ut^2; Iref is then within 9.6 % at every corner.
+     - ``tests/test_checkseed.py`` (12 % at every corner).
+   * - G8
+     - pfet_01v8_lvt at L = 0.5 um is left out of the ff_hot table because
+       its VT fits at -1.1 mV, which the reader refuses as non-positive.
+     - low
+     - Kept: no lvt device of the block is under 1 um, and the extraction
+       fails if the left-out entry ever fits, so a change of the kit
+       cannot leave it stale.
+     - ``tests/test_extract.py``.
+   * - G9
+     - ``amats extract`` ran four ngspice at a time by default, against
+       the two cores of CI.
+     - low
+     - Two at a time.
+     - Reading.
+   * - G10
+     - The area reader ignored ``mult``, accepted ``mult`` and ``m`` apart
+       and read sizes in metres.
+     - low
+     - ``mult`` counts when ``m`` is absent, the two must agree, and W or
+       L under 0.1 um fails.
+     - ``tests/test_bench_figures.py``.
+
+The reviewer found the extraction reproducible byte for byte at two runs
+at a time, the open-loop gains agreeing with the rejection benches, and
+the start-up, gain and saturation rows unchanged by the change.
