@@ -613,7 +613,7 @@ below.
        schematic samples CMRR fell to 61.1 dB to 63.6 dB and PSRR of VSS
        to 61.1 dB to 62.0 dB against 104 dB and 72 dB nominal, and the
        nominal CMRR at ss_hot moved from 87.6 dB to 92.9 dB between two
-       extractions of one layout.
+       sign-off runs of the same layout.
      - high
      - The rows ``psrr_vdd_mc``, ``psrr_vss_mc`` and ``cmrr_mc`` hold the
        figures over the 40 samples at tt on the extracted layout, every
@@ -685,6 +685,5 @@ below.
        L under 0.1 um fails.
      - ``tests/test_bench_figures.py``.
 
-The reviewer found the extraction reproducible byte for byte at two runs
-at a time, the open-loop gains agreeing with the rejection benches, and
-the start-up, gain and saturation rows unchanged by the change.
+The reviewer's own run of ``amats extract --jobs 2`` reproduced the
+committed constants byte for byte.
