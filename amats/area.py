@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from amats.satmargin import base_net
+from amats.satmargin import base_net, cell_cards
 
 FIGURE = "wl_um2"
 MOS    = re.compile(r"^sky130_fd_pr__[np]fet\w*$", re.IGNORECASE)
@@ -26,26 +26,17 @@ class AreaError(RuntimeError):
 
 def gate_area(text, cell="ota_fc"):
     """Sum of W * L * m over the MOS devices of the cell, in um2, their count and the dummies'."""
-    lines = text.splitlines()
-    for number, line in enumerate(lines, start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("+"):
             raise AreaError(f"line {number}: continuation lines are not read")
 
-    total, count, dummies, inside, found = 0.0, 0, 0, False, False
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
+    found, cards = cell_cards(text, cell)
+    if not found:
+        raise AreaError(f"no .subckt {cell}")
+
+    total, count, dummies = 0.0, 0, 0
+    for number, fields in cards:
         keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == cell
-            found = found or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         if keyword[0] in "rc":
             continue
         if not keyword.startswith("x"):
@@ -83,8 +74,6 @@ def gate_area(text, cell="ota_fc"):
             raise AreaError(f"line {number}: {fields[0]} has a multiplier of {multiplier:g}")
         total += sizes["w"] * sizes["l"] * multiplier
         count += 1
-    if not found:
-        raise AreaError(f"no .subckt {cell}")
     if count == 0:
         raise AreaError(f"subcircuit {cell} holds no transistor")
     return total, count, dummies

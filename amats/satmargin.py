@@ -40,9 +40,9 @@ def base_net(net):
     return net.split("__")[0]
 
 
-def read_netlist(text, cell="ota_fc"):
-    """Instance name (lower case) to the terminals of every MOS device of the cell."""
-    devices, inside = {}, False
+def cell_cards(text, cell):
+    """Whether the netlist defines the cell, and (line number, fields) of each card inside it."""
+    cards, inside, found = [], False, False
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -50,11 +50,20 @@ def read_netlist(text, cell="ota_fc"):
         keyword = fields[0].lower()
         if keyword == ".subckt":
             inside = len(fields) > 1 and fields[1].lower() == cell
-            continue
-        if keyword == ".ends":
+            found = found or inside
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside or not keyword.startswith("x"):
+        elif inside:
+            cards.append((number, fields))
+    return found, cards
+
+
+def read_netlist(text, cell="ota_fc"):
+    """Instance name (lower case) to the terminals of every MOS device of the cell."""
+    devices = {}
+    for number, fields in cell_cards(text, cell)[1]:
+        keyword = fields[0].lower()
+        if not keyword.startswith("x"):
             continue
         model = next((field for field in fields[1:] if "=" not in field and MOS.search(field)), None)
         if model is None:
