@@ -307,6 +307,16 @@ def cell(entry, listed):
     return text
 
 
+def table(first, quantities, rows, entries, listed):
+    """Markdown lines of a table; each row is (label, corner, device)."""
+    lines = ["| " + first + " | " + " | ".join(f"{TITLES[q]} ({UNITS[q][0]})" for q in quantities) + " |",
+             "|---|" + "---|" * len(quantities)]
+    for label, corner, device in rows:
+        cells = [cell(entries[(corner, device, quantity)], listed) for quantity in quantities]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def report(outcome, inputs, version):
     listed = {miss.key for miss in outcome.misses}
     entries = {entry.key: entry for entry in outcome.comparisons}
@@ -352,12 +362,8 @@ def report(outcome, inputs, version):
         "The table below gives the predicted and simulated figures of the block at each corner with their",
         "ratio. The gain is shown in dB, and its ratio is that of the linear gains.",
         "",
-        "| Corner | " + " | ".join(f"{TITLES[q]} ({UNITS[q][0]})" for q in FIGURES) + " |",
-        "|---|" + "---|" * len(FIGURES),
     ]
-    for corner in corners:
-        cells = [cell(entries[(corner.name, BLOCK, quantity)], listed) for quantity in FIGURES]
-        lines.append(f"| {corner.name} | " + " | ".join(cells) + " |")
+    lines += table("Corner", FIGURES, [(corner.name, corner.name, BLOCK) for corner in corners], entries, listed)
 
     section = 3
     for corner in corners:
@@ -374,12 +380,8 @@ def report(outcome, inputs, version):
             "The table below gives each device's predicted and simulated values and their ratio, or for a "
             "margin held to 100 mV their difference.",
             "",
-            "| Device | " + " | ".join(f"{TITLES[q]} ({UNITS[q][0]})" for q in DEVICE) + " |",
-            "|---|" + "---|" * len(DEVICE),
         ]
-        for name in COMPARED:
-            cells = [cell(entries[(corner.name, name, quantity)], listed) for quantity in DEVICE]
-            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines += table("Device", DEVICE, [(name, corner.name, name) for name in COMPARED], entries, listed)
         section += 1
 
     largest = outcome.largest
