@@ -84,7 +84,9 @@ START_UP_NETS = ("st", "stm")
 # ------------------------------------------------------------------------------
 # Bias network from the core
 # ------------------------------------------------------------------------------
-# MB0 and MB6 are whole numbers of the core mirror's unit device.
+# MB0 is a whole number of the core mirror's unit device, and MB6 a whole
+# number of the VBP diode's finger. MB5 and MB7 are diodes of their
+# cascode's kind and length.
 
 BIAS = (
     Connection("MB0", "pfet_01v8_lvt", "vbn", "vgp", "VDD", "VDD", "VBN leg of the core"),
@@ -93,7 +95,7 @@ BIAS = (
     Connection("MB3", "pfet_01v8",     "vbp", "vbp", "VDD", "VDD", "VBP diode"),
     Connection("MB4", "nfet_01v8",     "vcp", "vbn", "VSS", "VSS", "VCP sink"),
     Connection("MB5", "pfet_01v8_lvt", "vcp", "vcp", "VDD", "VDD", "VCP diode"),
-    Connection("MB6", "pfet_01v8_lvt", "vcn", "vgp", "VDD", "VDD", "VCN leg of the core"),
+    Connection("MB6", "pfet_01v8",     "vcn", "vbp", "VDD", "VDD", "VCN source"),
     Connection("MB7", "nfet_01v8",     "vcn", "vcn", "VSS", "VSS", "VCN diode"),
 )
 

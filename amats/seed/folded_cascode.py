@@ -13,8 +13,14 @@
 #           30 mV to 60 mV, so the vector gives each group's overdrive
 #           directly, and these steps predict the margin that the ranges
 #           leave on each device.
-#   step 5  the self-biased cascode resistors are replaced by diodes fed
-#           from the constant-gm core (MB0 to MB7), sized here.
+#   step 5  the self-biased cascode resistors are replaced by wide-swing
+#           diodes fed from the core (MB0 to MB7). The VCP diode MB5 is a
+#           pfet_01v8_lvt of the PMOS cascode's length and the VCN diode MB7
+#           an nfet_01v8 of the NMOS cascode's length. Each is sized so that
+#           the source under its cascode sits at its own Vdsat plus the
+#           vector's margin, with the cascode's VT taken at its lifted body
+#           bias. A plain diode of another length fixed |VGS5| - |VGS7| near
+#           0.30 V at every corner.
 #   step 7  the square root is closed before VT1.
 #   step 8  is a lower bound on (W/L)4 and (W/L)5, so the larger of the
 #           source overdrive's W/L and step 8 is kept.
@@ -80,12 +86,14 @@ class Vector:
     lengths: dict
     overdrive: dict
     core: dict
+    bias: dict
     run: dict = None
 
 
-LENGTH_KEYS    = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "unit", "vcp", "vcn", "startup")
-OVERDRIVE_KEYS = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "unit", "vcp", "vcn")
-CORE_KEYS      = ("k", "units", "pair_ratio", "vbn_units", "vcn_units", "vbp_sinks", "vcp_sinks")
+LENGTH_KEYS    = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "unit", "startup")
+OVERDRIVE_KEYS = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "unit")
+BIAS_KEYS      = ("source_margin", "mirror_margin")
+CORE_KEYS      = ("k", "units", "pair_ratio", "vbn_units", "vcn_sources", "vbp_sinks", "vcp_sinks")
 
 
 @dataclass
@@ -200,6 +208,7 @@ def read_vector(path):
                     lengths=_numbers(path, data.get("lengths"), LENGTH_KEYS, "lengths"),
                     overdrive=_numbers(path, data.get("overdrive"), OVERDRIVE_KEYS, "overdrive"),
                     core=_numbers(path, data.get("core"), CORE_KEYS, "core", integer=True),
+                    bias=_numbers(path, data.get("bias"), BIAS_KEYS, "bias"),
                     run=_run_table(path, data.get("run")))
     if not vector.vout_min < vector.vout_max < vector.vdd:
         raise SeedError(f"{path}: the output range must lie inside the supply")
@@ -207,9 +216,8 @@ def read_vector(path):
         raise SeedError(f"{path}: the input range must lie inside the supply")
     if vector.core["k"] < 2:
         raise SeedError(f"{path}: [core] k must be 2 or more")
-    for key in ("vbn_units", "vcn_units"):
-        if vector.core[key] > 4 * vector.core["units"]:
-            raise SeedError(f"{path}: [core] {key} is over four times the core mirror")
+    if vector.core["vbn_units"] > 4 * vector.core["units"]:
+        raise SeedError(f"{path}: [core] vbn_units is over four times the core mirror")
     return vector
 
 
@@ -294,16 +302,25 @@ def single_fingers(device, max_finger, notes):
 # Currents and node voltages
 # ------------------------------------------------------------------------------
 
+def source_fingers(i5, i_vbp):
+    """Fingers of M4 (and M5) and of the VBP diode MB3 for their current ratio."""
+    return whole_ratio("M4 over MB3", i5 / i_vbp)
+
+
 def branch_currents(iref, core):
-    """Current of every device but the start-up from the core's Iref."""
+    """Current of every device but the start-up from the core's Iref.
+
+    MB6 is vcn_sources fingers of the VBP diode's finger, so the VCN leg
+    follows the folding sources' current.
+    """
     i3 = 2 * core["pair_ratio"] * iref
     i5 = I4_OVER_I3 * i3
     i7 = i5 - i3 / 2
     unit = iref / core["units"]
     i_vbn = unit * core["vbn_units"]
-    i_vcn = unit * core["vcn_units"]
     i_vbp = i_vbn * core["vbp_sinks"]
     i_vcp = i_vbn * core["vcp_sinks"]
+    i_vcn = i_vbp * core["vcn_sources"] / source_fingers(i5, i_vbp)[1]
     return {
         "M1": i3 / 2, "M2": i3 / 2, "M3": i3, "M4": i5, "M5": i5,
         "M6": i7, "M7": i7, "M8": i7, "M9": i7, "M10": i7, "M11": i7,
@@ -362,6 +379,18 @@ def node_voltages(devices, constants, levels, v_rs):
     return nodes, vds
 
 
+def cascode_bias_wl(current, kind, l, cascode_vgs, source_vds, constants, name):
+    """W/L of a diode of the cascode's kind and length whose VGS is the cascode's plus the source's VDS.
+
+    The cascode's VGS carries its lifted VT, and the diode sits at zero body
+    bias, so the body effect is part of the diode's overdrive.
+    """
+    overdrive = cascode_vgs + source_vds - constants.vt(kind, l, 0.0)
+    if overdrive <= 0:
+        raise SeedError(f"{name}: the cascode bias leaves the diode no overdrive ({overdrive:.3f} V)")
+    return wl_of(current, constants.kp(kind, l), overdrive)
+
+
 # ------------------------------------------------------------------------------
 # Steps 1 to 10 and the core
 # ------------------------------------------------------------------------------
@@ -412,6 +441,15 @@ def seed(vector, constants):
     kpl = kp(PLVT, lengths["unit"])
     wl_unit = wl_of(unit_current, kpl, vov["unit"])
     wl3 = wl_of(i3, kp(NFET, lengths["tail"]), vov["tail"])
+
+    # 5. wide-swing cascode biases
+    bias = v.bias
+    vdsat5 = square_law_vov(i5, kp(PFET, lengths["source"]), wl5)
+    vsg7 = vt(PLVT, lengths["pcascode"], PLVT_LIFTED) + vov["pcascode"]
+    wl_mb5 = cascode_bias_wl(i_vcp, PLVT, lengths["pcascode"], vsg7, vdsat5 + bias["source_margin"], constants, "MB5")
+    vgs9 = vt(NFET, lengths["ncascode"], NFET_LIFTED) + vov["ncascode"]
+    wl_mb7 = cascode_bias_wl(i_vcn, NFET, lengths["ncascode"], vgs9, vov["mirror"] + bias["mirror_margin"],
+                             constants, "MB7")
     devices = {
         "M1":   Device("M1", NFET, i3 / 2, wl1, lengths["input"]),
         "M2":   Device("M2", NFET, i3 / 2, wl1, lengths["input"]),
@@ -437,9 +475,9 @@ def seed(vector, constants):
         "MB2":  Device("MB2", NFET, i_vbp, wl3 * i_vbp / i3, lengths["tail"]),
         "MB3":  Device("MB3", PFET, i_vbp, wl5 * i_vbp / i5, lengths["source"]),
         "MB4":  Device("MB4", NFET, i_vcp, wl3 * i_vcp / i3, lengths["tail"]),
-        "MB5":  Device("MB5", PLVT, i_vcp, wl_of(i_vcp, kp(PLVT, lengths["vcp"]), vov["vcp"]), lengths["vcp"]),
-        "MB6":  Device("MB6", PLVT, i_vcn, wl_unit * core["vcn_units"], lengths["unit"]),
-        "MB7":  Device("MB7", NFET, i_vcn, wl_of(i_vcn, kp(NFET, lengths["vcn"]), vov["vcn"]), lengths["vcn"]),
+        "MB5":  Device("MB5", PLVT, i_vcp, wl_mb5, lengths["pcascode"]),
+        "MB6":  Device("MB6", PFET, i_vcn, wl5 * i_vcn / i5, lengths["source"]),
+        "MB7":  Device("MB7", NFET, i_vcn, wl_mb7, lengths["ncascode"]),
     }
     for device in devices.values():
         finite(device.name, device.wl)
@@ -468,10 +506,11 @@ def seed(vector, constants):
     tail_ratio = whole_ratio("M3 over MB1", i3 / i_vbn, limit=1)[0]
     group_fingers([devices[name] for name in ("M3", "MB1", "MB2", "MB4")],
                   [tail_ratio, 1, core["vbp_sinks"], core["vcp_sinks"]], max_finger, notes)
-    source, sink = whole_ratio("M4 over MB3", i4 / i_vbp)
-    group_fingers([devices[name] for name in ("M4", "M5", "MB3")], [source, source, sink], max_finger, notes)
-    group_fingers([devices[name] for name in ("MRP1", "MRP2", "MB0", "MB6")],
-                  [core["units"], core["units"], core["vbn_units"], core["vcn_units"]], max_finger, notes)
+    source, sink = source_fingers(i4, i_vbp)
+    group_fingers([devices[name] for name in ("M4", "M5", "MB3", "MB6")], [source, source, sink, core["vcn_sources"]],
+                  max_finger, notes)
+    group_fingers([devices[name] for name in ("MRP1", "MRP2", "MB0")],
+                  [core["units"], core["units"], core["vbn_units"]], max_finger, notes)
     for name in ("M6", "M7", "M8", "M9", "M10", "M11", "MB5", "MB7", "MST1", "MST2", "MST3"):
         single_fingers(devices[name], max_finger, notes)
     for pair_names in (("M6", "M7"), ("M8", "M9"), ("M10", "M11")):
