@@ -19,16 +19,18 @@ TOP = "ota_fc"
 # Floor plan
 # ------------------------------------------------------------------------------
 # Rows from the bottom up. Rows 0 and 1 face the first channel, 2 and 3 the
-# second and row 4 the third; rows 1 and 2 share a rail, as do rows 3 and 4.
-# M4 and M5 stand back to back across their shared VDD rail, finger over
-# finger, so both see the same rail voltage at every finger.
+# second and rows 4 and 5 the third; rows 1 and 2 share a VDD rail, as do
+# rows 3 and 4. M4 and M5 stand back to back across their rail, finger over
+# finger, and so do the PMOS cascodes M6 and M7, so each pair sees the same
+# rail voltage at every finger.
 
 ROWS = (
     ("MB7", "MB1", "MB2", "MB4", "MR1", "MR2", "RS", "MST4", "MST1", "M10", "M11", "M3", "M1", "M2", "M8", "M9"),
     ("M4",),
     ("M5",),
-    ("M6", "M7", "MB0", "MB6", "MB5"),
-    ("MRP1", "MRP2", "MB3", "MST2", "MST3"),
+    ("M6",),
+    ("M7",),
+    ("MB0", "MB6", "MB5", "MRP1", "MRP2", "MB3", "MST2", "MST3"),
 )
 PAIRS = (("M1", "M2"), ("M4", "M5"), ("M6", "M7"), ("M8", "M9"), ("M10", "M11"), ("MRP1", "MRP2"), ("MR1", "MR2"))
 FEEDS = {"VSS": ("M10", "M11"), "VDD": ("M4", "M5")}    # each supply pin sits at the axis of a pair
