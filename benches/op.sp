@@ -4,7 +4,8 @@
 *------------------------------------------------------------------------------
 * The block makes its own bias, so idd_ua counts every current into VDD.
 * The device table printed by show is read by the post script amats.satmargin, which
-* prints the smallest saturation margin and names its device.
+* prints the smallest saturation margin and names its device. The cascode gates
+* vcp_v and vcn_v are printed for the mismatch rows.
 
 .param vdd=1.8 vcm=0.95
 
@@ -18,6 +19,10 @@ set noaskquit
 op
 let idd_ua = -i(Vdd)*1e6
 print idd_ua
+let vcp_v = v(xdut.vcp)
+let vcn_v = v(xdut.vcn)
+print vcp_v
+print vcn_v
 show m : vds vdsat
 .endc
 .end
