@@ -9,7 +9,7 @@ import pytest
 
 from amats.optimize import problem as P
 from amats.process import load_constants
-from amats.seed.folded_cascode import NFET, NFET_LIFTED, read_vector, seed, sizes_of
+from amats.seed.folded_cascode import LENGTH_KEYS, NFET, NFET_LIFTED, OVERDRIVE_KEYS, read_vector, seed, sizes_of
 from amats.sizing import Size
 from amats.spice import corners_from_limits
 from amats.topology import GRID, KINDS, MIN_W, OTA_FC
@@ -79,6 +79,32 @@ def test_mapping_against_hand_calculation(base, constants):
     assert vector.overdrive["tail"] == pytest.approx(0.85 - vt1 - vector.overdrive["input"])
     assert vector.lengths["source"] == vector.lengths["mirror"] == vector.lengths["tail"] == 2.0
     assert vector.core["k"] == 4
+
+    # The bias keeps the base vector's margins and VCN leg; the diodes' sizes are the seed's
+    assert vector.bias == base.bias == {"source_margin": 0.137, "mirror_margin": 0.1}
+    assert vector.core["vcn_sources"] == base.core["vcn_sources"] == 5
+    assert set(vector.lengths) == set(LENGTH_KEYS) and set(vector.overdrive) == set(OVERDRIVE_KEYS)
+
+
+@pytest.mark.parametrize("key, diode", [("source_margin", "MB5"), ("mirror_margin", "MB7")])
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_bias_margins_reach_the_seed(base, constants, key, diode, scale):
+    particle = P.particle_of(V1_PARTICLE)
+    margin = base.bias[key] * scale
+    vector = P.vector_of(particle, base, constants, bias={key: margin})
+    assert vector.bias[key] == margin
+    other = next(name for name in vector.bias if name != key)
+    assert vector.bias[other] == base.bias[other]
+    default = seed(P.vector_of(particle, base, constants), constants).devices[diode]
+    changed = seed(vector, constants).devices[diode]
+    assert (changed.wl < default.wl) if scale > 1 else (changed.wl > default.wl)
+
+
+@pytest.mark.parametrize("bias", [{"source_margin": 0.0}, {"mirror_margin": -0.1}, {"mirror_margin": float("nan")},
+                                  {"vcn_margin": 0.1}])
+def test_bad_bias_margin_is_refused(base, constants, bias):
+    with pytest.raises(P.ProblemError, match="cascode bias"):
+        P.vector_of(P.particle_of(V1_PARTICLE), base, constants, bias=bias)
 
 
 def test_input_pair_against_hand_calculation(constants):

@@ -9,8 +9,8 @@ import numpy as np
 
 from amats.errors import AmatsError
 from amats.process import ConstantsError
-from amats.seed.folded_cascode import (CORE_KEYS, LENGTH_KEYS, MAX_BODY_UM, NFET, NFET_LIFTED, OVERDRIVE_KEYS, PLVT,
-                                       PLVT_LIFTED, SeedError, Vector, seed, sizes_of, toml_value)
+from amats.seed.folded_cascode import (BIAS_KEYS, CORE_KEYS, LENGTH_KEYS, MAX_BODY_UM, NFET, NFET_LIFTED,
+                                       OVERDRIVE_KEYS, PLVT, SeedError, Vector, seed, sizes_of, toml_value)
 from amats.spice import Corner, model_library
 from amats.topology import GRID, KINDS, MIN_W, OTA_FC
 
@@ -51,35 +51,17 @@ PARTICLE = (
 NAMES  = tuple(dimension.name for dimension in PARTICLE)
 BOUNDS = tuple((dimension.low, dimension.high) for dimension in PARTICLE)
 
-# The output levels of the saturation-margin row at the lowest supply
-VOUT_ROW = (0.90, 1.15)
-
-# M5's share of the PMOS stack's room at the row's highest output. VSD5
-# rises with temperature, because the VCP diode runs far over its VT and M7
-# near it, so M5 takes less than half; at 1.45 V of VOUT(max) a half left
-# M5 108 mV at ss_cold and M7 75 mV at ss_hot.
-SOURCE_SHARE = 0.44
-
-# M11's share of the room that it shares with M8. VT10 falls and the VCN
-# diode's VGS rises with temperature, both at M8's cost, so M8 keeps the
-# larger part; v1's bias gives M11 about a third.
-MIRROR_SHARE = 0.1
-
 # The NMOS cascode's part of VOUT(min); the mirror takes the rest, as in v1,
 # because a higher VGS10 gives M8 room and BSIM's Vdsat of M10 stays under
 # the square law's
 NCASCODE_SHARE = 0.4
-
-# The VCN diode's overdrive is held where a minimum-width diode 4 um long,
-# the longest fitted, carries its current; a higher VCN is not asked for
-LONGEST_FIT = 4.0
 
 # Sizings over this sum of W x L, five times v1's, lie outside the search box
 AREA_CAP = 20000.0
 
 
 # The parts of the base vector that every particle keeps
-FIXED_LENGTHS   = ("vcp", "vcn", "startup")
+FIXED_LENGTHS   = ("startup",)
 FIXED_OVERDRIVE = ("unit",)
 
 
@@ -98,7 +80,7 @@ def _length(value, kind):
     return max(KINDS[kind]["min_l"], round(round(value / GRID) * GRID, 3))
 
 
-def vector_of(particle, base, constants):
+def vector_of(particle, base, constants, bias=None):
     """The seed vector of a particle.
 
     Steps 3 and 4 of the lead reference share the output range between the
@@ -106,14 +88,12 @@ def vector_of(particle, base, constants):
     and cascode, in equal parts, and VOUT(min) between the NMOS cascode and
     mirror, NCASCODE_SHARE to the cascode. Step 6 gives the pair's W/L from
     gm1, read by EKV (input_overdrive), and step 7 the tail's overdrive,
-    VIC(min) - VGS1. The VCP diode puts the drain of the PMOS source where M5
-    takes SOURCE_SHARE of the stack's room at the saturation-margin row's
-    highest output. On the diode side of the NMOS mirror, M8 and M11 share
-    VT10 less M8's overdrive, and the VCN diode gives M11 MIRROR_SHARE of it,
-    up to LONGEST_FIT.
+    VIC(min) - VGS1. The cascode bias margins come from the base vector
+    unless bias gives them, and the seed sizes the VCP and VCN diodes from
+    them.
     """
     p = particle
-    kp, vt = constants.kp, constants.vt
+    vt = constants.vt
     l_input = _length(p["l_input"], NFET)
     l_source = _length(p["l_source"], NFET)
     l_cascode = _length(p["l_cascode"], PLVT)
@@ -133,28 +113,19 @@ def vector_of(particle, base, constants):
         raise ProblemError(f"the ranges leave no overdrive (top {top:.3f} V, bottom {bottom:.3f} V, "
                            f"tail {vov_tail:.3f} V)")
 
-    # cascode bias
-    vsd5 = top + (p["vout_max"] - VOUT_ROW[1]) * SOURCE_SHARE
-    vsg7 = vt(PLVT, l_cascode, PLVT_LIFTED) + top
-    vov_vcp = vsd5 + vsg7 - vt(PLVT, lengths["vcp"])
-    # M8 and M11 share VT10 less M8's overdrive, because M10 is a diode
-    shared = vt(NFET, l_source) - bottom
-    if shared <= 0:
-        raise ProblemError(f"the NMOS mirror leaves its cascode no room ({shared:.3f} V)")
-    vds11 = mirror + shared * MIRROR_SHARE
-    vgs9 = vt(NFET, l_cascode, NFET_LIFTED) + bottom
-    i_vcn = i3 / 2 / base.core["pair_ratio"] / base.core["units"] * base.core["vcn_units"]
-    vov_longest = math.sqrt(2 * i_vcn / (kp(NFET, lengths["vcn"]) * MIN_W / LONGEST_FIT)) * 0.99
-    vov_vcn = min(vds11 + vgs9 - vt(NFET, lengths["vcn"]), vov_longest)
-    if min(vov_vcp, vov_vcn) <= 0:
-        raise ProblemError(f"the cascode bias leaves no overdrive (vcp {vov_vcp:.3f} V, vcn {vov_vcn:.3f} V)")
+    margins = dict(base.bias, **(bias or {}))
+    if set(margins) != set(BIAS_KEYS):
+        raise ProblemError(f"the cascode bias takes {', '.join(BIAS_KEYS)}, not {', '.join(sorted(margins))}")
+    for key, value in margins.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ProblemError(f"the cascode bias's {key} must be a positive finite number ({value})")
 
     overdrive = {"input": vov_input, "tail": vov_tail, "source": top, "pcascode": top,
-                 "ncascode": bottom, "mirror": mirror, "vcp": vov_vcp, "vcn": vov_vcn,
+                 "ncascode": bottom, "mirror": mirror,
                  **{key: base.overdrive[key] for key in FIXED_OVERDRIVE}}
     core = dict(base.core, k=int(round(p["k"])))
     return Vector(p["sr_vus"], p["ugb_mhz"], p["vic_min"], p["vic_max"], p["vout_min"], p["vout_max"],
-                  base.cl_pf, base.vdd, base.vcm, base.max_finger_um, lengths, overdrive, core)
+                  base.cl_pf, base.vdd, base.vcm, base.max_finger_um, lengths, overdrive, core, margins)
 
 
 def input_overdrive(current, gm, l, constants):
@@ -454,8 +425,8 @@ def vector_text(vector, header):
                 "max_finger_um"):
         lines.append(f"{key:<14s}= {getattr(vector, key)!r}")
     for table, keys, values in (("lengths", LENGTH_KEYS, vector.lengths), ("overdrive", OVERDRIVE_KEYS, vector.overdrive),
-                                ("core", CORE_KEYS, vector.core)):
-        lines += ["", f"[{table}]"] + [f"{key:<11s}= {values[key]!r}" for key in keys]
+                                ("core", CORE_KEYS, vector.core), ("bias", BIAS_KEYS, vector.bias)):
+        lines += ["", f"[{table}]"] + [f"{key:<14s}= {values[key]!r}" for key in keys]
     if vector.run:
         lines += ["", "[run]"] + [f"{key:<15s}= {toml_value(value)}" for key, value in vector.run.items()]
     return "\n".join(lines) + "\n"

@@ -31,8 +31,9 @@ LOADER = "alterparam"
 # Every evaluation of a run is written here, outside the repository's sources
 RUNS = "build/size"
 
-# The seed vector whose fixed parts (load, supply, bias diodes, core ratios)
-# every particle shares: v1's
+# The seed vector whose fixed parts (load, supply, core ratios, cascode bias
+# margins) every particle shares: v1's, with the committed design's VCN leg
+# and margins
 BASE_VECTOR = "designs/ota_fc/base_vector.toml"
 
 
