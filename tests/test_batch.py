@@ -87,7 +87,8 @@ def test_fixture_gives_both_candidates():
     outcomes = read(fixture("op"))
     assert [type(outcome) for outcome in outcomes] == [dict, dict]
     first = outcomes[0]
-    assert first["idd_ua"] == pytest.approx(141.6558121867)
+    # The fixture's own run, after MB6 became the VBP-mirror leg (141.6558 uA with the core-mirror leg)
+    assert first["idd_ua"] == pytest.approx(141.7218071629)
     assert first["sat_margin_mv"] == min(first["sat_margin_mv_0v90"], first["sat_margin_mv_1v15"])
     assert first["sat_margin_device"] == "M10"
     assert set(first["devices"]) == {device.name for device in batch.OTA_FC}
@@ -307,7 +308,7 @@ def post_script_margin(output, folder):
 
 
 def bench_figures(corner, tmp_path):
-    """The sign-off benches' figures of the committed netlist, the committed sizing's, three runs at a time."""
+    """The sign-off benches' figures of the committed netlist, the committed sizing's, two runs at a time."""
     def op_margin(vcm):
         output = run_ngspice(bench_text(BENCHES / "op.sp", corner, NETLIST, params={"vcm": vcm}))
         return post_script_margin(output, tmp_path / f"op_{vcm}")
@@ -322,7 +323,7 @@ def bench_figures(corner, tmp_path):
         "slew":  lambda: run_bench(BENCHES / "slew.sp", corner, NETLIST),
         "noise": lambda: run_bench(BENCHES / "noise.sp", corner, NETLIST),
     }
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         done = {name: pool.submit(run) for name, run in runs.items()}
         values = {name: future.result() for name, future in done.items()}
     return {
@@ -340,7 +341,7 @@ def test_batch_figures_equal_the_sign_off_benches(corner, tmp_path):
     # The committed sizing, a variant and the sizing again, so that a replay
     # after another candidate is held too
     candidates = [SIZED, fingers(SIZED, M1=6.5, M2=6.5, M9=4.8, M8=4.8), SIZED]
-    results = run_jobs([(candidates, corner, stage) for stage in batch.STAGES], workers=3)
+    results = run_jobs([(candidates, corner, stage) for stage in batch.STAGES], workers=2)
     figures = {}
     for outcomes in results:
         assert not any(isinstance(outcome, Failed) for outcome in outcomes), outcomes

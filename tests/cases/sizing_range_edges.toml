@@ -1,6 +1,8 @@
 # test input of tests/test_layout_ota.py: ota_fc at the edges of the sizer's range, not a design
 # Lengths at the kit's minimum, fingers of 0.42 um and of the widest 13.86 um, odd and even nf,
 # and RS of one 2 um body.
+# MB6 was converted to the VBP-mirror leg of the present topology: pfet_01v8, two fingers of
+# MB3's 0.93 um by 0.15 um finger.
 
 [device.M1]
 kind = "nfet_01v8"
@@ -153,10 +155,10 @@ l = 0.350
 nf = 1
 
 [device.MB6]
-kind = "pfet_01v8_lvt"
-w = 1.680
-l = 0.350
-nf = 4
+kind = "pfet_01v8"
+w = 1.860
+l = 0.150
+nf = 2
 
 [device.MB7]
 kind = "nfet_01v8"

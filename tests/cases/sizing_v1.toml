@@ -6,6 +6,11 @@
 # the sizer replaced it. Tests that need sizes on the model's bin edges
 # (L = 1 um and 2 um, W = 7 um) read it.
 #
+# MB6 was converted to the VBP-mirror leg of the present topology: a
+# pfet_01v8 on vbp of ten fingers of MB3's 7 um by 2 um finger, which keeps
+# v1's 5 uA in the VCN leg. Its gm, Vdsat and margin are the seed's for that
+# size; MB5, MB7 and every other figure are v1's.
+#
 # The currents of the devices are the sizing's targets, taken from sr_vus.
 # iref_ua, i3_ua and sr_pred_vus of [prediction] come from RS and the
 # drawn sizes at tt, so they are what the core sets. The gain, IDD and
@@ -338,16 +343,16 @@ vds    = 0.7576
 margin = 0.4025
 
 [device.MB6]
-kind   = "pfet_01v8_lvt"
-w      = 8.000
+kind   = "pfet_01v8"
+w      = 70.000
 l      = 2.000
-nf     = 4
-wl     = 3.999
+nf     = 10
+wl     = 35.012
 id_ua  = 5.000
-gm_us  = 34.13
-vdsat  = 0.2930
+gm_us  = 136.05
+vdsat  = 0.0735
 vds    = 0.5808
-margin = 0.2878
+margin = 0.5073
 
 [device.MB7]
 kind   = "nfet_01v8"

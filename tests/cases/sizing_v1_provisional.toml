@@ -1,4 +1,6 @@
 # test input of tests/test_layout_ota.py: a provisional ota_fc v1 sizing, not a design
+# MB6 was converted to the VBP-mirror leg of the present topology: pfet_01v8, four fingers of
+# MB3's 5 um by 2 um finger, for the half Iref that its two core-mirror fingers carried.
 
 [device.M1]
 kind = "nfet_01v8"
@@ -139,10 +141,10 @@ l = 2.000
 nf = 1
 
 [device.MB6]
-kind = "pfet_01v8_lvt"
-w = 4.000
+kind = "pfet_01v8"
+w = 20.000
 l = 2.000
-nf = 2
+nf = 4
 
 [device.MB7]
 kind = "nfet_01v8"
