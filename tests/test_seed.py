@@ -1,14 +1,18 @@
 # ------------------------------------------------------------------------------
 # test_seed.py           seed sizing by the lead reference's procedure
 # ------------------------------------------------------------------------------
+import dataclasses
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from amats.process import load_constants
-from amats.seed.folded_cascode import Device, SeedError, gm_of, read_vector, seed, sizing_text, voltage_gain
-from amats.topology import KINDS, MIN_W, OTA_FC
+from amats.seed.folded_cascode import (NFET_LIFTED, PLVT_LIFTED, Device, SeedError, branch_currents, gm_of,
+                                       read_vector, seed, sizing_text, source_fingers, voltage_gain)
+from amats.topology import KINDS, MAX_L, MIN_W, OTA_FC
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -89,8 +93,9 @@ def test_steps_against_hand_calculation(constants):
     # Mirror from its overdrive: (W/L)11 = 2 * 28 uA / (Kn(2 um) * 0.2^2)
     assert devices["M11"].wl == pytest.approx(2 * 28e-6 / (constants.kp("nfet_01v8", 2.0) * 0.04), rel=1e-6)
 
-    # Step 10: IDD = I4 + I5 + 2 Iref + legs of 5, 10, 5 and 5 uA = 96 + 10 + 25 = 131 uA
-    assert result.idd == pytest.approx(131e-6)
+    # Step 10: IDD = I4 + I5 + 2 Iref + legs of 5, 10, 5 and 10 uA = 96 + 10 + 30 = 136 uA, the
+    # VCN leg MB6 being five of MB3's five fingers
+    assert result.idd == pytest.approx(136e-6)
 
 
 def test_core_against_hand_calculation(constants):
@@ -149,6 +154,7 @@ def test_mirrors_copy_current_density(constants):
     devices = result.devices
     assert devices["MB1"].wl / devices["M3"].wl == pytest.approx(5 / 40, rel=1e-6)
     assert devices["MB3"].wl / devices["M4"].wl == pytest.approx(10 / 48, rel=1e-6)
+    assert devices["MB6"].wl / devices["M4"].wl == pytest.approx(10 / 48, rel=1e-6)
     assert devices["MR1"].wl / devices["M1"].wl == pytest.approx(1 / 4, rel=1e-6)
     assert devices["MR2"].wl / devices["MR1"].wl == pytest.approx(4, rel=1e-6)
 
@@ -159,8 +165,13 @@ def test_fingers_keep_whole_number_ratios(constants):
     tail = [devices[name] for name in ("M3", "MB1", "MB2", "MB4")]
     assert {round(device.w / device.nf, 6) for device in tail} == {round(tail[0].w / tail[0].nf, 6)}
     assert [device.nf // tail[1].nf for device in tail] == [8, 1, 2, 1]
+    # M4 : MB3 : MB6 = 24 : 5 : 5 and MRP1 : MB0 = 4 : 4, each group on one finger width
+    sources = [devices[name] for name in ("M4", "M5", "MB3", "MB6")]
+    assert {round(device.w / device.nf, 6) for device in sources} == {round(sources[0].w / sources[0].nf, 6)}
+    assert {device.l for device in sources} == {sources[0].l}
     assert devices["M4"].nf * 5 == devices["MB3"].nf * 24
-    assert devices["MB0"].nf == devices["MRP1"].nf == devices["MB6"].nf
+    assert devices["MB6"].nf == devices["MB3"].nf
+    assert devices["MB0"].nf == devices["MRP1"].nf
 
 
 def test_gain_rises_with_cascode_length(constants, tmp_path):
@@ -182,10 +193,14 @@ def test_every_size_keeps_its_floor(constants):
 
 
 def test_narrow_device_is_lengthened(constants):
-    result = seed(read_vector(ROOT / "designs" / "ota_fc" / "vector.toml"), constants)
+    # At v1's lengths the VCN diode's W/L of 0.41 needs W = 0.41 um at the NMOS cascode's 1 um, under 0.42 um
+    result = seed(read_vector(ROOT / "designs" / "ota_fc" / "base_vector.toml"), constants)
     mb7 = result.devices["MB7"]
-    assert mb7.w / mb7.nf >= MIN_W
+    assert mb7.wl * 1.0 < MIN_W
+    assert mb7.w == pytest.approx(MIN_W) and mb7.nf == 1
+    assert mb7.l > 1.0
     assert mb7.w / mb7.l == pytest.approx(mb7.wl, rel=0.02)
+    assert any(note.startswith("MB7: W held") for note in result.notes)
 
 
 def test_committed_sizing_is_the_seed_output(constants):
@@ -195,6 +210,122 @@ def test_committed_sizing_is_the_seed_output(constants):
     assert text == (ROOT / "designs" / "ota_fc" / "sizing.toml").read_text()
     assert [name for name in result.devices] == [device.name for device in OTA_FC]
     assert result.resistor.name == "RS"
+
+
+# ------------------------------------------------------------------------------
+# Cascode biases
+# ------------------------------------------------------------------------------
+
+VECTORS = {"r8": CASES / "vector_r8.toml", "committed": ROOT / "designs" / "ota_fc" / "vector.toml"}
+
+
+def with_bias(vector, **margins):
+    return dataclasses.replace(vector, bias=dict(vector.bias, **margins))
+
+
+def diode_overdrives(vector, constants):
+    """Overdrives of MB5 and MB7 by hand: the cascode's VGS at its lifted VT plus the source's VDS, less VT."""
+    vt, lengths, vov, bias = constants.vt, vector.lengths, vector.overdrive, vector.bias
+    lp, ln = lengths["pcascode"], lengths["ncascode"]
+    i5 = 1.2 * vector.sr_vus * 1e6 * vector.cl_pf * 1e-12
+    wl5 = 2 * i5 / (constants.kp("pfet_01v8", lengths["source"]) * vov["source"] ** 2)
+    vdsat5 = math.sqrt(2 * i5 / (constants.kp("pfet_01v8", lengths["source"]) * wl5))
+    vcp = vt("pfet_01v8_lvt", lp, PLVT_LIFTED) + vov["pcascode"] + vdsat5 + bias["source_margin"] \
+        - vt("pfet_01v8_lvt", lp, 0.0)
+    vcn = vt("nfet_01v8", ln, NFET_LIFTED) + vov["ncascode"] + vov["mirror"] + bias["mirror_margin"] \
+        - vt("nfet_01v8", ln, 0.0)
+    return vcp, vcn
+
+
+@pytest.mark.parametrize("name", VECTORS)
+def test_bias_diodes_take_their_cascodes_kind_and_length(constants, name):
+    vector = read_vector(VECTORS[name])
+    devices = seed(vector, constants).devices
+    assert devices["MB5"].kind == devices["M7"].kind == "pfet_01v8_lvt"
+    assert devices["MB5"].l == devices["M7"].l == vector.lengths["pcascode"]
+    assert devices["MB7"].kind == devices["M9"].kind == "nfet_01v8"
+    assert devices["MB7"].l == devices["M9"].l == vector.lengths["ncascode"]
+
+
+def test_bias_diodes_against_hand_calculation(constants):
+    # R8: I(MB5) = Iref = 5 uA, I(MB7) = I(MB6) = 10 uA; M5 sits at its own overdrive of 0.225 V
+    vector = read_vector(CASES / "vector_r8.toml")
+    devices = seed(vector, constants).devices
+    vcp, vcn = diode_overdrives(vector, constants)
+    assert 0 < vcp and 0 < vcn
+    assert devices["MB5"].wl == pytest.approx(2 * 5e-6 / (constants.kp("pfet_01v8_lvt", 1.5) * vcp ** 2), rel=1e-9)
+    assert devices["MB7"].wl == pytest.approx(2 * 10e-6 / (constants.kp("nfet_01v8", 1.5) * vcn ** 2), rel=1e-9)
+    assert devices["MB5"].vdsat == pytest.approx(vcp, rel=1e-9)
+    assert devices["MB7"].vdsat == pytest.approx(vcn, rel=1e-9)
+
+
+@pytest.mark.parametrize("margin", [0.08, 0.20])
+def test_source_margin_sizes_the_vcp_diode_alone(constants, margin):
+    # Less margin than the vector's 0.137 V widens MB5, more narrows it; MB7 stays
+    vector = read_vector(CASES / "vector_r8.toml")
+    base, changed = seed(vector, constants).devices, seed(with_bias(vector, source_margin=margin), constants).devices
+    if margin < vector.bias["source_margin"]:
+        assert changed["MB5"].wl > base["MB5"].wl and changed["MB5"].w > base["MB5"].w
+    else:
+        assert changed["MB5"].wl < base["MB5"].wl and changed["MB5"].w < base["MB5"].w
+    assert changed["MB5"].l == base["MB5"].l
+    assert changed["MB7"].wl == base["MB7"].wl and changed["MB7"].w == base["MB7"].w
+
+
+@pytest.mark.parametrize("margin", [0.05, 0.15])
+def test_mirror_margin_sizes_the_vcn_diode_alone(constants, margin):
+    # Less margin than the vector's 0.1 V widens MB7, more narrows it; MB5 stays
+    vector = read_vector(CASES / "vector_r8.toml")
+    base, changed = seed(vector, constants).devices, seed(with_bias(vector, mirror_margin=margin), constants).devices
+    if margin < vector.bias["mirror_margin"]:
+        assert changed["MB7"].wl > base["MB7"].wl and changed["MB7"].w > base["MB7"].w
+    else:
+        assert changed["MB7"].wl < base["MB7"].wl and changed["MB7"].w < base["MB7"].w
+    assert changed["MB7"].l == base["MB7"].l
+    assert changed["MB5"].wl == base["MB5"].wl and changed["MB5"].w == base["MB5"].w
+
+
+@pytest.mark.parametrize("diode, key", [("MB5", "source_margin"), ("MB7", "mirror_margin")])
+def test_bias_diode_without_overdrive_fails(constants, diode, key):
+    # The reader refuses a margin at or under zero, so the vector is built in
+    # code with the margin that leaves the diode exactly 1 mV either side of
+    # zero overdrive
+    vector = read_vector(CASES / "vector_r8.toml")
+    overdrive = diode_overdrives(vector, constants)[0 if diode == "MB5" else 1]
+    zero = vector.bias[key] - overdrive
+    assert seed(with_bias(vector, **{key: zero + 1e-3}), constants).devices[diode].vdsat == pytest.approx(1e-3)
+    with pytest.raises(SeedError, match=f"{diode}: the cascode bias leaves the diode no overdrive"):
+        seed(with_bias(vector, **{key: zero - 1e-3}), constants)
+
+
+@pytest.mark.parametrize("key", ["source_margin", "mirror_margin"])
+def test_bias_margin_too_large_for_the_models_fails(constants, key):
+    # 5 V of margin asks for a diode narrower than the kit's 0.42 um at MAX_L
+    vector = with_bias(read_vector(CASES / "vector_r8.toml"), **{key: 5.0})
+    with pytest.raises(SeedError, match=f"over the models' {MAX_L} um"):
+        seed(vector, constants)
+
+
+@pytest.mark.parametrize("name", VECTORS)
+@pytest.mark.parametrize("sources", [None, 3])
+def test_vcn_leg_is_a_share_of_the_vbp_diode(constants, name, sources):
+    vector = read_vector(VECTORS[name])
+    if sources:
+        vector = dataclasses.replace(vector, core=dict(vector.core, vcn_sources=sources))
+    result = seed(vector, constants)
+    devices = result.devices
+    mb3, mb6 = devices["MB3"], devices["MB6"]
+    assert (mb6.kind, mb6.l) == (mb3.kind, mb3.l)
+    assert mb6.w / mb6.nf == pytest.approx(mb3.w / mb3.nf, abs=1e-9)
+
+    # M4 : MB3 is 24 : 5 in both vectors, so MB6 has vcn_sources fingers for MB3's five
+    sink = source_fingers(devices["M4"].current, mb3.current)[1]
+    assert sink == 5
+    assert mb6.nf * sink == mb3.nf * vector.core["vcn_sources"]
+    currents = branch_currents(result.iref, vector.core)
+    assert mb6.current == pytest.approx(currents["MB6"], rel=1e-12)
+    assert currents["MB6"] == pytest.approx(currents["MB3"] * mb6.nf / mb3.nf, rel=1e-12)
+    assert currents["MB7"] == currents["MB6"]
 
 
 # ------------------------------------------------------------------------------
@@ -243,3 +374,44 @@ def test_output_range_at_the_supply(tmp_path):
         read_vector(path)
     path.write_text(vector_text(vout_max=1.795))
     assert read_vector(path).vout_max == 1.795
+
+
+def test_margin_at_zero_fails_on_reading(tmp_path):
+    path = tmp_path / "vector.toml"
+    path.write_text(vector_text(source_margin=0.0))
+    with pytest.raises(SeedError, match="source_margin must be a positive finite number"):
+        read_vector(path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no bias", r"\[bias\] is missing"),
+    ("bias lacks a margin", r"\[bias\] lacks mirror_margin"),
+    ("vcp length", r"\[lengths\] has unknown keys \['vcp'\]"),
+    ("vcn overdrive", r"\[overdrive\] has unknown keys \['vcn'\]"),
+    ("vcn_units", r"\[core\] lacks vcn_sources"),
+])
+def test_vector_of_the_old_bias_fails_on_reading(tmp_path, case, message):
+    text = vector_text()
+    edits = {
+        "no bias": ("[bias]\nsource_margin = 0.137\nmirror_margin = 0.1\n", ""),
+        "bias lacks a margin": ("mirror_margin = 0.1\n", ""),
+        "vcp length": ("startup  = 20.0\n", "startup  = 20.0\nvcp      = 2.0\n"),
+        "vcn overdrive": ("unit     = 0.30\n", "unit     = 0.30\nvcn      = 0.50\n"),
+        "vcn_units": ("vcn_sources = 5\n", "vcn_units   = 4\n"),
+    }
+    old, new = edits[case]
+    assert old in text
+    path = tmp_path / "vector.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SeedError, match=message) as error:
+        read_vector(path)
+    assert "\n" not in str(error.value)
+
+    # The command prints it as one line naming the file and writes nothing
+    out = tmp_path / "sizing.toml"
+    result = subprocess.run([sys.executable, "-m", "amats.cli", "seed", str(path), str(out)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1
+    assert result.stderr == f"amats: {error.value}\n"
+    assert result.stderr.startswith(f"amats: {path}: ")
+    assert not out.exists()
