@@ -318,15 +318,17 @@ def test_currents_follow_the_seed_ratios():
                          TT.vdd, TT.vcm)
     devices, iref = prediction.devices, prediction.iref
 
-    # pair_ratio 4: I3 = 8 Iref, I4 = I5 = 1.2 I3, I7 = I5 - I3 / 2; the legs of 4 units carry Iref
+    # pair_ratio 4: I3 = 8 Iref, I4 = I5 = 1.2 I3, I7 = I5 - I3 / 2; the legs of 4 units carry Iref,
+    # and MB6, five of MB3's fingers for M4's 24, carries MB3's 2 Iref
     assert devices["M3"].current == pytest.approx(8 * iref)
     assert devices["M5"].current == pytest.approx(1.2 * 8 * iref)
     assert devices["M9"].current == pytest.approx((1.2 - 0.5) * 8 * iref)
     assert devices["MB2"].current == pytest.approx(2 * iref)
+    assert devices["MB6"].current == devices["MB7"].current == pytest.approx(2 * iref)
     assert prediction.slew == pytest.approx(8 * iref / 2e-12)
 
-    # IDD: I4 + I5 = 19.2 Iref, MRP1 and MRP2 2 Iref, MB0, MB3, MB5 and MB6 5 Iref
-    assert prediction.idd == pytest.approx(26.2 * iref)
+    # IDD: I4 + I5 = 19.2 Iref, MRP1 and MRP2 2 Iref, MB0, MB3, MB5 and MB6 6 Iref
+    assert prediction.idd == pytest.approx(27.2 * iref)
     assert not any(name.startswith("MST") for name in devices)
 
 
