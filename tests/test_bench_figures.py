@@ -40,8 +40,6 @@ def test_slew_tells_the_edges_apart():
     assert values["sr_fall_vus"] == pytest.approx(30.0, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="steepest rise 16.45 V/us at tt, 0.80 of I3 / CL, with the PMOS cascodes "
-                                        "at L = 2.5 um; plan:miss:slew_peak_pcascode")
 def test_slew_against_tail_current(operating):
     # Both edges move OUT by the tail current I3 into the load. The steepest
     # slope of each edge is slewing, less the current that the output node's

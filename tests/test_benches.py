@@ -34,8 +34,6 @@ def ac_tt():
 # Figures against second calculations
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="26.42 MHz at tt against gm1 / (2 pi CL) = 34.28 MHz with the PMOS cascodes at "
-                                        "L = 2.5 um; plan:miss:phase_margin_pcascode")
 def test_ugb_against_gm1(operating, ac_tt):
     # A single-pole OTA crosses unity at gm1 / (2 pi CL); the 2 pF load
     # dominates the output node, so the two agree within 15 %.
@@ -81,8 +79,6 @@ def test_dc_gain_against_output_resistance(operating, ac_tt):
     assert ac_tt["dc_gain_db"] == pytest.approx(hand_db, abs=3.0)
 
 
-@pytest.mark.xfail(strict=True, reason="43.43 deg at tt with the PMOS cascodes at L = 2.5 um; "
-                                        "plan:miss:phase_margin_pcascode")
 def test_phase_margin_in_range(ac_tt):
     # 90 deg is the most that a loop with one dominant pole can show
     assert spec_row(LIMITS, "phase_margin").minimum <= ac_tt["pm_deg"] < 90
@@ -167,8 +163,6 @@ def test_spread_ratio_of_bad_figures_fails(spread):
         spread_ratio(spread)
 
 
-@pytest.mark.xfail(strict=True, reason="the broken loop reads 39.93 deg against 43.43 deg at tt with the PMOS cascodes at "
-                                        "L = 2.5 um; plan:miss:phase_margin_pcascode")
 def test_tian_probe_against_a_broken_loop(ac_tt):
     # Second simulation of the same loop: a 1 GH inductor closes it at DC
     # only, and an ac source on INN through 1 F gives T = -v(out)/v(inn).
