@@ -50,8 +50,8 @@ def test_slew_against_tail_current(operating):
     hand = abs(devices["M3"]["id"]) / CL / 1e6
     text = bench_text(BENCHES / "slew.sp", TT, NETLIST)
     text = text.replace("print sr_fall_vus", "print sr_fall_vus\nlet slope = deriv(v(out))/1e6\n"
-                                             "meas tran peak_rise_vus max slope from=1u to=1.5u\n"
-                                             "meas tran peak_fall_vus min slope from=3u to=3.5u\n"
+                                             "meas tran peak_rise_vus max slope from=20n to=0.52u\n"
+                                             "meas tran peak_fall_vus min slope from=0.52u to=1.02u\n"
                                              "print peak_rise_vus\nprint peak_fall_vus")
     values = printed_values(run_ngspice(text))
     assert 0.85 * hand < values["peak_rise_vus"] < hand

@@ -12,7 +12,7 @@ The inputs are listed below with the first 12 hex digits of their sha256.
 | limits | signoff/ota_fc.limits.toml | d5e22cc6a50a |
 | op bench | benches/op.sp | e3063336912c |
 | ac bench | benches/ac.sp | 78fe1286e2e4 |
-| slew bench | benches/slew.sp | afcc8ab9170f |
+| slew bench | benches/slew.sp | 68372e80fe16 |
 
 ## 1. Comparison
 
@@ -44,7 +44,7 @@ ratio. The gain is shown in dB, and its ratio is that of the linear gains.
 |---|---|---|---|
 | tt | 20.11 / 16.15 / 1.25 | 83.32 / 69.99 / 4.64 listed miss | 131.7 / 139.1 / 0.95 |
 | ss_cold | 14.29 / 11.43 / 1.25 | 87.73 / 67.79 / 9.93 listed miss | 93.6 / 93.6 / 1.00 |
-| ss_hot | 22.81 / 15.91 / 1.43 | 78.81 / 68.42 / 3.31 listed miss | 149.4 / 145.6 / 1.03 |
+| ss_hot | 22.81 / 15.92 / 1.43 | 78.81 / 68.42 / 3.31 listed miss | 149.4 / 145.6 / 1.03 |
 | ff_cold | 18.25 / 17.38 / 1.05 | 87.32 / 70.35 / 7.05 listed miss | 119.6 / 145.8 / 0.82 |
 | ff_hot | 29.21 / 23.29 / 1.25 | 76.75 / 70.35 / 2.09 listed miss | 191.4 / 213.9 / 0.89 |
 | sf | 20.09 / 15.82 / 1.27 | 83.26 / 69.13 / 5.09 listed miss | 131.6 / 135.0 / 0.98 |
@@ -286,7 +286,7 @@ The largest ratio of each quantity over the devices and corners is given below, 
 | gm | M6 | ss_cold | 671.4 uS | 389.7 uS | 1.72 |
 | VDS | M11 | ss_cold | 0.142 V | 0.221 V | 1.56 |
 | Vdsat | MR2 | ss_cold | 0.021 V | 0.038 V | 1.81 |
-| Slew rate | ota_fc | ss_hot | 22.81 V/us | 15.91 V/us | 1.43 |
+| Slew rate | ota_fc | ss_hot | 22.81 V/us | 15.92 V/us | 1.43 |
 | DC gain | ota_fc | ss_cold | 87.73 dB | 67.79 dB | 9.93 |
 | IDD | ota_fc | ff_cold | 119.6 uA | 145.8 uA | 1.22 |
 
