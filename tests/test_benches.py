@@ -2,12 +2,12 @@
 # test_benches.py        ac and op benches against second calculations
 # ------------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 from amats.limits import spec_row
-from amats.netlist import ota_fc_netlist
 from amats.process import load_constants
 from amats.sizing import read_sizing
 from amats.topology import OTA_FC
@@ -199,24 +199,64 @@ def test_tian_probe_against_a_broken_loop(ac_tt):
     assert broken["dc_db"] == pytest.approx(ac_tt["dc_gain_db"], abs=0.5)
 
 
+STARTUP = ROOT / "benches" / "startup.sp"
+
+
 def without_start_up(text):
     return "".join(line for line in text.splitlines(keepends=True) if not line.startswith("XMST1 "))
 
 
-def test_startup_bench_sees_a_dead_core(tmp_path):
-    # v1's schematic with the pull-down MST1 taken out stays in its
-    # zero-current state at ss_cold after both ramps, so the bench must read it dead.
-    netlist = tmp_path / "ota_fc.spice"
-    netlist.write_text(without_start_up(ota_fc_netlist(read_sizing(ROOT / "tests" / "cases" / "sizing_v1.toml"), "v1")))
-    corner = {corner.name: corner for corner in corners_from_limits(LIMITS)}["ss_cold"]
-    figures = run_bench(ROOT / "benches" / "startup.sp", corner, netlist)
-    assert figures["iref_error_pct"] > 90
-    assert run_bench(ROOT / "benches" / "startup.sp", corner, NETLIST)["iref_error_pct"] < 1
+def ss_cold():
+    return {corner.name: corner for corner in corners_from_limits(LIMITS)}["ss_cold"]
 
 
-@pytest.mark.xfail(strict=True, reason="the sized core starts without MST1 (0.0008 % at ss_cold); plan:miss:startup_removed_fault")
+def test_startup_bench_sees_a_dead_core():
+    # MST1 pulls on vgp through both ramps, yet the hold keeps the core under
+    # 1 % of its current until each ramp ends; released, the core starts.
+    figures = run_bench(STARTUP, ss_cold(), NETLIST)
+    assert figures["held_fast_pct"] < 1 and figures["held_slow_pct"] < 1
+    assert figures["iref_error_pct"] < 1
+    assert figures["st_release_v"] < 0.1
+
+
 def test_sized_core_needs_its_start_up(tmp_path):
     netlist = tmp_path / "ota_fc.spice"
     netlist.write_text(without_start_up(NETLIST.read_text()))
-    corner = {corner.name: corner for corner in corners_from_limits(LIMITS)}["ss_cold"]
-    assert run_bench(ROOT / "benches" / "startup.sp", corner, netlist)["iref_error_pct"] > 90
+    figures = run_bench(STARTUP, ss_cold(), netlist)
+    assert figures["iref_error_pct"] > 90
+    assert figures["st_release_v"] > 1
+
+
+def test_startup_bench_with_a_weak_hold_gives_no_figures():
+    # A hold of 1 nS lets MST1 start the core during the slow ramp
+    figures = run_bench(STARTUP, ss_cold(), NETLIST, params={"ghold": 1e-9})
+    assert figures["held_slow_pct"] > 1
+    assert "iref_error_pct" not in figures and "st_release_v" not in figures
+
+
+def dead_core_guard(held_fast, held_slow):
+    # The bench's own guard lines, run on given figures
+    lines = STARTUP.read_text().splitlines()
+    first = next(i for i, line in enumerate(lines) if line.startswith("if held_fast_pct"))
+    last = lines.index("end", first)
+    text = "\n".join(["* dead-core guard of the start-up bench", "Rdummy node 0 1k", ".control", "op",
+                      f"let held_fast_pct = {held_fast}", f"let held_slow_pct = {held_slow}",
+                      "let iref_error_pct = 2.5", "let st_release_v = 0.05",
+                      *lines[first:last + 1], ".endc", ".end", ""])
+    return printed_values(run_ngspice(text))
+
+
+def test_dead_core_guard_passes_a_held_core():
+    assert dead_core_guard(0.99, 0.99) == {"iref_error_pct": 2.5, "st_release_v": 0.05}
+
+
+@pytest.mark.parametrize("held", [(1.01, 0.99), (0.99, 1.01)])
+def test_dead_core_guard_just_past_its_limit(held):
+    assert dead_core_guard(*held) == {}
+
+
+def test_startup_bench_without_vgp_fails(tmp_path):
+    netlist = tmp_path / "ota_fc.spice"
+    netlist.write_text(re.sub(r"\bvgp\b", "vgq", NETLIST.read_text()))
+    with pytest.raises(SimulationError):
+        run_bench(STARTUP, ss_cold(), netlist)

@@ -92,7 +92,7 @@ block has no trim yet. The benches are listed below.
 | cmrr | loop closed for DC by 1 GH, ac on both inputs, then on INP | cmrr_db (10 Hz) |
 | noise | unity-gain buffer, `.noise` referred to the input source | vn_uvrms (1 kHz to 10 MHz) |
 | offset | unity-gain buffer, 40 mismatch samples at tt | vos_mv |
-| startup | supply ramped from 0 V in 1 us and in 1 ms | iref_error_pct, st_release_v |
+| startup | supply ramped from 0 V in 1 us and in 1 ms, the core held dead until each ramp ends | iref_error_pct, st_release_v |
 | area | command `python3 -m amats.area` on the simulated netlist | wl_um2 (dummies left out) |
 
 The noise deck selects the sparse solver, because ngspice runs no noise
