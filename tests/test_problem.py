@@ -206,13 +206,17 @@ def test_guard_bands_tighten_the_limits():
         assert (row.target > row.limit) if row.bound == "min" else (row.target < row.limit)
 
 
-@pytest.mark.parametrize("order", [(("ugb_mhz", 21.0), ("pm_deg", 62.0)), (("pm_deg", 62.0), ("ugb_mhz", 21.0))])
-def test_worst_row_named_in_either_order(corners, order):
-    # ugb 21 MHz is 4.5 % under its 22 MHz target, pm 62 deg 4.6 % under 65
-    figures = passing(corners, {("tt", figure): value for figure, value in order})
-    verdict = P.judge(figures, corners)
-    assert "phase_margin at tt" in verdict.worst
-    assert verdict.shortfall == pytest.approx(1 / 22 + 3 / 65)
+# ugb is judged before phase_margin. At 20 MHz it is 9.1 % under its 22 MHz
+# target, past pm's 4.6 % at 62 deg; at 21 MHz it is 4.5 % under, short of
+# pm's 7.7 % at 60 deg.
+@pytest.mark.parametrize("ugb, pm, worst", [(20.0, 62.0, "ugb at tt"), (21.0, 60.0, "phase_margin at tt")],
+                         ids=["first_worse", "second_worse"])
+def test_worst_row_named_in_either_order(corners, ugb, pm, worst):
+    names = [row.name for row in P.CONSTRAINTS]
+    assert names.index("ugb") < names.index("phase_margin")
+    verdict = P.judge(passing(corners, {("tt", "ugb_mhz"): ugb, ("tt", "pm_deg"): pm}), corners)
+    assert worst in verdict.worst
+    assert verdict.shortfall == pytest.approx((22 - ugb) / 22 + (65 - pm) / 65)
 
 
 def test_missing_figure_fails(corners):
