@@ -7,15 +7,16 @@
 *   Tv = -v(OUT)/v(fb)                 Ti = i(Vprobe)/(1 - i(Vprobe))
 *   T  = (Tv*Ti - 1)/(2 + Tv + Ti)
 * The sign-off supplies the models, the cell and the corner's parameters.
+* amats loads sets cload to other loads.
 
-.param vdd=1.8 vcm=0.95
+.param vdd=1.8 vcm=0.95 cload=2p
 
 Xdut vdd 0 inp fb out ota_fc
 Vdd    vdd   0    {vdd}
 Vcm    inp   0    {vcm}
 Vprobe fb    out  dc 0 ac 0
 Iprobe 0     fb   dc 0 ac 0
-Cload  out   0    2p
+Cload  out   0    {cload}
 
 .control
 set noaskquit

@@ -11,7 +11,7 @@ The inputs are listed below with the first 12 hex digits of their sha256.
 | constants | data/sky130_square_law.toml | 726751cea20e |
 | limits | signoff/ota_fc.limits.toml | d5e22cc6a50a |
 | op bench | benches/op.sp | e3063336912c |
-| ac bench | benches/ac.sp | 78fe1286e2e4 |
+| ac bench | benches/ac.sp | ffdbf9e7d478 |
 | slew bench | benches/slew.sp | afcc8ab9170f |
 
 ## 1. Comparison
