@@ -9,7 +9,7 @@ The inputs are listed below with the first 12 hex digits of their sha256.
 | sizing | designs/ota_fc/sizing.toml | bec844cba9db |
 | netlist | cells/ota_fc.spice | 9e8ea6a4d2ac |
 | constants | data/sky130_square_law.toml | 726751cea20e |
-| limits | signoff/ota_fc.limits.toml | d5e22cc6a50a |
+| limits | signoff/ota_fc.limits.toml | 645bec4d68cb |
 | op bench | benches/op.sp | e3063336912c |
 | ac bench | benches/ac.sp | ffdbf9e7d478 |
 | slew bench | benches/slew.sp | afcc8ab9170f |
