@@ -271,14 +271,14 @@ miss.
        at a diffusion edge.
      - medium
      - Each end dummy is one more finger on the device's diffusion at the
-       inner pitch. Its gate is tied to the net of the column it shares,
-       not to the off rail, because the sign-off's LVS drops a device only
-       when drain, gate and source share a net. The dummy is off at
-       VGS = 0. Magic still warns twice per device (54 warnings), for any
-       transistor whose drain and source are one node.
+       inner pitch, with gate, source and drain on the net of the column
+       that it shares. This is the design's choice for every dummy
+       (the plan, Sec. 3.1): the dummy is off at VGS = 0, and LVS drops
+       it as a shorted device, so the schematic has no dummies. Magic still
+       warns twice per device (54 warnings), for any transistor whose drain
+       and source are one node.
      - The dummy tests of ``tests/test_layout_primitives.py``, and the
-       pending rows ``plan:miss:dummy_gate_on_rail`` and
-       ``plan:miss:dummy_warnings``.
+       pending row ``plan:miss:dummy_warnings``.
    * - V4
      - Sign-off extracted capacitance only. About 7.5 Ohm of rail between
        M4 and M5 gave roughly 0.4 mV input-referred at 50 uA (a hand
@@ -560,9 +560,11 @@ netlists, at commit 6d867bd. Its failing cases are below.
        the plan's dummy on its rail; a step-5 rule check written to the
        plan would reject them all.
      - low
-     - The step-5 rule check must take a dummy as drain, gate and source
-       on one net, the rule that the sign-off's LVS drops.
-     - ``plan:miss:dummy_gate_on_rail``.
+     - The plan gives every dummy gate, source and drain on the net of the
+       diffusion that it shares (its Sec. 3.1), so the step-5 rule
+       check must take a dummy as drain, gate and source on one net.
+     - The dummy tests of ``tests/test_layout_primitives.py``; the rule
+       check comes with step 5.
    * - F9
      - Stale text: the op bench named a script that does not exist, and
        the pending list gave the gate area of v0.

@@ -184,8 +184,8 @@ def _column_met1(canvas, x, y0, y1):
 def _end_dummy(canvas, gate, length, outer, inner, finger_w):
     """An end dummy with its gate and outer column on the net of the inner column, all on li.
 
-    The gate follows its source and drain rather than the rail, because LVS
-    drops a dummy only when gate, source and drain share one net.
+    With gate, source and drain on one net the dummy is off at VGS = 0, and
+    LVS drops it as a shorted device.
     """
     low, high = _sd_column(canvas, outer, finger_w, metal=False)
     canvas.rect("li1", min(outer, inner), low, max(outer, inner) + LICON, high)
