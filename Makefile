@@ -13,7 +13,7 @@ SEED  ?= 2
 SEEDS ?= 2
 JOBS  ?= $(shell nproc)
 
-.PHONY: build test ota deps constants schematic layout rails netlist extract seed check-seed study datasheet size compare clean
+.PHONY: build test ota deps constants schematic layout rails netlist extract seed check-seed study datasheet loads size compare clean
 
 build: deps constants schematic layout
 
@@ -79,6 +79,11 @@ study: deps
 # read from the run folder, which exists only once signoff run has finished.
 datasheet: deps
 	$(AMATS) datasheet build/signoff/ota_fc doc/ota_fc.rst --commit $$(git rev-parse --short HEAD)
+
+# The load and feedback report is made from the rc netlist of the committed sizing.
+loads: build
+	signoff extract signoff/ota_fc.toml
+	$(AMATS) loads build/extracted/ota_fc.spice doc/loads.md --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -63,6 +63,11 @@ def datasheet(args):
     print(f"wrote {args.out}")
 
 
+def loads(args):
+    from amats.loads import main_loads
+    main_loads(args)
+
+
 def size(args):
     from amats.optimize.sizer import main_size
     main_size(args)
@@ -142,6 +147,13 @@ def parser():
     command.add_argument("--commit", required=True, help="the short hash of the commit that the datasheet is made at")
     command.add_argument("--config", default="signoff/ota_fc.toml")
     command.set_defaults(run=datasheet)
+
+    command = commands.add_parser("loads", help="phase margin of ota_fc against load and feedback, extracted")
+    command.add_argument("netlist", help="the rc-extracted netlist")
+    command.add_argument("out")
+    command.add_argument("--commit", required=True, help="the short hash of the commit that the report is made at")
+    command.add_argument("--limits", default="signoff/ota_fc.limits.toml")
+    command.set_defaults(run=loads)
 
     command = commands.add_parser("size", help="size ota_fc with an optimiser over ngspice batches")
     command.add_argument("--optimiser", default="alc-pso")
