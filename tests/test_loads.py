@@ -160,6 +160,15 @@ def test_garbled_report_fails(tmp_path, corners, old, new, words):
         L.read_loads(path)
 
 
+def test_committed_report_follows_the_committed_netlist(corners):
+    # A changed sizing must be followed by make loads and a commit of the report
+    loads = L.read_loads(REPORT)
+    assert loads.inputs["schematic"] == ("cells/ota_fc.spice", digest(ROOT / "cells" / "ota_fc.spice"))
+    assert loads.corners == [corner.name for corner in corners]
+    assert loads.loads == list(L.LOADS_PF)
+    assert [network[0] for network in loads.networks] == [network.name for network in L.NETWORKS]
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------

@@ -85,7 +85,7 @@ block has no trim yet. The benches are listed below.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| ac | unity-gain loop broken by Tian's probe | dc_gain_db (10 Hz), ugb_mhz, pm_deg |
+| ac | unity-gain loop broken by Tian's probe, load set by `cload` | dc_gain_db (10 Hz), ugb_mhz, pm_deg |
 | op | unity-gain buffer, operating point | idd_ua, sat_margin_mv (post script `amats.satmargin`) |
 | slew | unity-gain buffer, input stepped between 0.90 V and 1.15 V | sr_rise_vus, sr_fall_vus (20 % to 80 % of the settled step) |
 | psrr | unity-gain buffer, ac ripple on VDD, then on VSS | psrr_vdd_db, psrr_vss_db (10 Hz) |
@@ -94,6 +94,10 @@ block has no trim yet. The benches are listed below.
 | offset | unity-gain buffer, 40 mismatch samples at tt | vos_mv |
 | startup | supply ramped from 0 V in 1 us and in 1 ms | iref_error_pct, st_release_v |
 | area | command `python3 -m amats.area` on the simulated netlist | wl_um2 (dummies left out) |
+
+The deck `benches/feedback.sp` is no bench of the sign-off. It closes the
+loop of the ac bench through a divider from OUT to INN, and only
+`amats loads` runs it.
 
 The noise deck selects the sparse solver, because ngspice runs no noise
 analysis under KLU, which the other benches use. `tests/test_bench_figures.py`
@@ -131,6 +135,7 @@ concerned, and the command exits with status 1.
 | `amats study temperature` | `make study` | no file (UGB at tt from -40 C to 125 C and its ratio are printed) |
 | `amats rails` | `make rails` | no file (the supply drop between matched halves of the rc-extracted netlist is printed; over 0.1 mV at the input it fails) |
 | `amats datasheet` | `make datasheet` | `doc/ota_fc.rst`, from the folder of the last sign-off run |
+| `amats loads` | `make loads` | `doc/loads.md` (phase margin and loop gain of the rc-extracted netlist against load and feedback) |
 | `amats check-seed` | `make check-seed` | `doc/seed_vs_op.md` (the seed model against the op, ac and slew benches at every corner of the limits; a miss not listed in `designs/ota_fc/seed_misses.toml` fails) |
 
 The first three files and `doc/seed_vs_op.md` are generated and committed
@@ -145,6 +150,16 @@ sign-off's rebuilt check requires the committed `cells/ota_fc.spice` to equal
 change to the extraction or to the corners of
 `signoff/ota_fc.limits.toml` must be followed by `make extract` and a commit
 of the constants. The layout is not committed.
+
+`make loads` runs `signoff extract` and then `amats loads`, which runs the
+ac bench at loads from 0.5 pF to 2 pF and the feedback deck with five
+networks at 2 pF on the rc-extracted netlist. It runs at every corner of
+`signoff/ota_fc.limits.toml` and at ff_hot and fs moved to 125 C and
+1.62 V, two ngspice runs at a time (90 runs in 5.0 min at 79d35aa), so CI
+leaves it out. The datasheet's application notes are read from its report,
+and pytest holds the report's schematic digest equal to that of the
+committed netlist, so a changed sizing must be followed by `make loads` and
+a commit of `doc/loads.md`.
 
 `make size` runs ALC-PSO at the seed in the make variable SEED (1 unless
 given) with JOBS ngspice runs at a time (every core unless given), and takes
