@@ -59,7 +59,7 @@ def study(args):
 
 def datasheet(args):
     from amats.datasheet import write_datasheet
-    write_datasheet(args.run_folder, args.out, args.commit, args.config)
+    write_datasheet(args.run_folder, args.out, args.commit, args.loads, args.config)
     print(f"wrote {args.out}")
 
 
@@ -146,6 +146,7 @@ def parser():
     command.add_argument("out")
     command.add_argument("--commit", required=True, help="the short hash of the commit that the datasheet is made at")
     command.add_argument("--config", default="signoff/ota_fc.toml")
+    command.add_argument("--loads", default="doc/loads.md", help="the report of amats loads")
     command.set_defaults(run=datasheet)
 
     command = commands.add_parser("loads", help="phase margin of ota_fc against load and feedback, extracted")

@@ -12,6 +12,7 @@ from pathlib import Path
 from amats.errors import AmatsError
 from amats.files import read_toml
 from amats.limits import spec_rows
+from amats.loads import least, read_loads, smallest_load
 from amats.spice import corners_from_limits
 
 
@@ -19,11 +20,12 @@ class DatasheetError(AmatsError):
     pass
 
 
-TABLE_HEADER  = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-TABLE_RULE    = "|---" * 8 + "|"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS      = ("layout", "schematic")
-STATUS        = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
+ITEM_STATUS   = ("pass", "fail", "error")
+ON_SCHEMATIC  = " on the schematic"
+STRETCH_NOTE  = re.compile(r"stretch row (?P<name>\S+), (?P<status>(?:met|missed|measured|not measured)"
+                           r"(?: on the schematic)?): (?P<text>.*)", re.S)
 VERDICT       = re.compile(r"[A-Z]+")
 SHA256        = re.compile(r"[0-9a-f]{64}")
 COMMIT        = re.compile(r"[0-9a-f]{7,40}")
@@ -120,14 +122,6 @@ def read_config(path, root="."):
 # ------------------------------------------------------------------------------
 
 @dataclass
-class Line:
-    number: int
-    label: str
-    limit: str
-    status: str
-
-
-@dataclass
 class Value:
     number: int
     row: str
@@ -138,13 +132,20 @@ class Value:
 
 
 @dataclass
+class Spec:
+    items: dict
+    notes: list
+    figures: dict
+
+
+@dataclass
 class Run:
     folder: str
+    report: Path
     name: str
     verdict: str
     inputs: dict
-    table: Path
-    lines: list
+    spec: Spec
     values_file: Path
     values: list
 
@@ -153,6 +154,31 @@ def text_of(path):
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
     return path.read_text()
+
+
+def read_spec(path, report):
+    checks = report.get("checks")
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    if not isinstance(spec, dict):
+        raise DatasheetError(f"{path}: no spec check")
+
+    items, notes, figures = spec.get("items"), spec.get("notes"), spec.get("figures")
+    if not isinstance(items, list) or not all(
+            isinstance(item, dict) and isinstance(item.get("name"), str) and item.get("status") in ITEM_STATUS
+            and isinstance(item.get("text"), str) for item in items):
+        raise DatasheetError(f"{path}: the spec check's items are not each a name, a status and a text")
+    if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+        raise DatasheetError(f"{path}: the spec check's notes are not a list of texts")
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path}: the spec check's figures are not a table")
+
+    values = {}
+    for name, figure in figures.items():
+        value = figure.get("value") if isinstance(figure, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DatasheetError(f"{path}: figure {name} is not a finite number")
+        values[name] = float(value)
+    return Spec({item["name"]: item for item in items}, notes, values)
 
 
 def read_report(path):
@@ -170,27 +196,7 @@ def read_report(path):
         raise DatasheetError(f"{path}: verdict {verdict!r} is not a word in capitals")
     if not isinstance(inputs, dict) or not all(isinstance(sha, str) and SHA256.fullmatch(sha) for sha in inputs.values()):
         raise DatasheetError(f"{path}: inputs is not a map of files to sha256 sums")
-    return name, verdict, inputs
-
-
-def read_table(path):
-    text = text_of(path).rstrip("\n").split("\n")
-    if text[0] != TABLE_HEADER:
-        raise DatasheetError(f"{path}: the first line is not the header {TABLE_HEADER}")
-    if len(text) < 2 or text[1] != TABLE_RULE:
-        raise DatasheetError(f"{path}: the second line is not the rule {TABLE_RULE}")
-
-    lines = []
-    for number, text_line in enumerate(text[2:], start=3):
-        body = text_line.strip()
-        fields = re.split(r"(?<!\\)\|", body[1:-1]) if body.startswith("|") and body.endswith("|") else [body]
-        if len(fields) != 8:
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected 8")
-        fields = [word.strip().replace(r"\|", "|") for word in fields]
-        if not STATUS.fullmatch(fields[7]):
-            raise DatasheetError(f"{path}:{number}: status {fields[7]!r} is not one of the sign-off's")
-        lines.append(Line(number, fields[0], fields[1], fields[7]))
-    return lines
+    return name, verdict, inputs, read_spec(path, report)
 
 
 def read_values(path):
@@ -219,9 +225,70 @@ def read_run(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: no such run folder")
-    name, verdict, inputs = read_report(folder / "report.json")
-    table, values = folder / "spec" / "table.md", folder / "spec" / "values.csv"
-    return Run(str(folder), name, verdict, inputs, table, read_table(table), values, read_values(values))
+    report = folder / "report.json"
+    name, verdict, inputs, spec = read_report(report)
+    values = folder / "spec" / "values.csv"
+    return Run(str(folder), report, name, verdict, inputs, spec, values, read_values(values))
+
+
+# ------------------------------------------------------------------------------
+# Verdicts
+# ------------------------------------------------------------------------------
+# signoff judges a binding row in the spec check's item of its name, or in
+# ROW/schematic while the row has no layout, and names a stretch row's status
+# in a note. The worst value is the figure spec.ROW, or spec.ROW.schematic.
+
+@dataclass
+class Verdict:
+    status: str
+    worst: float | None = None
+    where: str = ""
+
+
+def result_pattern(row):
+    unit = re.escape(f" {row.unit}") if row.unit else ""
+    return re.compile(rf"(?P<value>\S+){unit} \([^()]*\) at (?P<where>.+?)(?:; \d+ values from \S+ to \S+(?:, \d+ outside)?)?")
+
+
+def status_and_text(path, row, spec):
+    """The row's status in the sign-off's words, the text that holds its worst value, and the figure's name."""
+    if row.stretch:
+        notes = [match for note in spec.notes if (match := STRETCH_NOTE.fullmatch(note)) and match["name"] == row.name]
+        if len(notes) != 1:
+            raise DatasheetError(f"{path}: stretch row {row.name} has {len(notes) or 'no'} notes in the spec check")
+        word, text = notes[0]["status"], notes[0]["text"]
+        schematic = word.endswith(ON_SCHEMATIC)
+        return f"{word} (stretch)", text, f"spec.{row.name}" + ".schematic" * schematic
+
+    item = spec.items.get(row.name)
+    if item is None:
+        raise DatasheetError(f"{path}: row {row.name} has no item in the spec check")
+    judged = spec.items.get(f"{row.name}/schematic", item)
+    schematic = judged is not item
+    figure = f"spec.{row.name}" + ".schematic" * schematic
+    word = "met" if judged["status"] == "pass" else "missed" if figure in spec.figures else "not measured"
+    opened = any("pending" in entry for entry in (item, judged))
+    return word + ON_SCHEMATIC * schematic + ", open" * opened, judged["text"], figure
+
+
+def verdict(path, row, spec):
+    status, text, name = status_and_text(path, row, spec)
+    figure = spec.figures.get(name)
+    if (figure is None) != status.startswith("not measured"):
+        raise DatasheetError(f"{path}: row {row.name} is {status!r} with {'no' if figure is None else 'a'} figure")
+    if figure is None:
+        return Verdict(status)
+
+    match = result_pattern(row).fullmatch(text)
+    if match is None:
+        raise DatasheetError(f"{path}: row {row.name} has the figure {figure:g} and no worst value in {text!r}")
+    try:
+        printed = float(match["value"])
+    except ValueError:
+        raise DatasheetError(f"{path}: row {row.name} gives the worst value {match['value']!r}") from None
+    if not math.isclose(printed, figure, rel_tol=1e-6, abs_tol=1e-12):
+        raise DatasheetError(f"{path}: row {row.name} gives the worst value {match['value']} and the figure {figure:g}")
+    return Verdict(status, figure, match["where"])
 
 
 # ------------------------------------------------------------------------------
@@ -231,48 +298,24 @@ def read_run(folder):
 @dataclass
 class Entry:
     row: object
-    status: str
+    verdict: Verdict
     by_corner: dict = field(default_factory=dict)
-    single: tuple | None = None
-
-
-def limit_text(row):
-    """The limit as the sign-off writes it into table.md."""
-    return ", ".join(f"at {word} {bar:.7g}" for word, bar in (("least", row.minimum), ("most", row.maximum))
-                     if bar is not None)
-
-
-def matched_lines(config, run):
-    """The table.md line of each row. Rows that share their about text take their lines in order."""
-    pool, found = list(run.lines), {}
-    for row in config.rows:
-        line = next((line for line in pool if line.label == (row.about or row.name)), None)
-        if line is None:
-            raise DatasheetError(f"{run.table}: row {row.name} of {config.path} has no line")
-        if line.limit != limit_text(row):
-            raise DatasheetError(f"{run.table}:{line.number}: row {row.name} has limit {line.limit!r}, "
-                                 f"{config.path} gives {limit_text(row)!r}")
-        pool.remove(line)
-        found[row.name] = line
-    if pool:
-        raise DatasheetError(f"{run.table}:{pool[0].number}: {pool[0].label!r} is no row of {config.path}")
-    return found
 
 
 def place(config, row, value, path):
-    """(kind, corner, label) of a value's where: kind is corner, sample, statistic or cell."""
+    """(kind, corner) of a value's where: kind is corner, sample, statistic or cell."""
     where, problem = value.where, f"{path}:{value.number}: where {value.where!r} of row {row.name}"
 
     if match := CELL_PLACE.fullmatch(where):
         if match["cell"] not in config.ports:
             raise DatasheetError(f"{problem} names no cell of {config.path}")
-        return "cell", None, f"bounding box of {match['cell']}"
+        return "cell", None
 
-    kind, base, label = "corner", where, where
+    kind, base = "corner", where
     if match := STATISTIC_PLACE.fullmatch(where):
         if match["statistic"] != row.statistic:
             raise DatasheetError(f"{problem} gives a {match['statistic']}, the row asks for {row.statistic}")
-        kind, base, label = "statistic", match["base"], f"{match['statistic']} of {match['count']} samples at {match['base']}"
+        kind, base = "statistic", match["base"]
     elif match := SAMPLE_PLACE.fullmatch(where):
         if row.statistic != "worst":
             raise DatasheetError(f"{problem} is one sample, the row asks for its {row.statistic}")
@@ -287,13 +330,13 @@ def place(config, row, value, path):
         key, equals, setting = condition.partition("=")
         if not equals or not setting or key.lower() not in row.conditions:
             raise DatasheetError(f"{problem} has {condition!r}, which is no condition of the row")
-    return kind, corner, label
+    return kind, corner
 
 
 def entries(config, run):
-    lines = matched_lines(config, run)
+    """Each row with the sign-off's verdict and its figure at each corner from values.csv."""
     rows = {row.name: row for row in config.rows}
-    found = {name: [] for name in rows}
+    placed = {name: [] for name in rows}
     for value in run.values:
         row = rows.get(value.row)
         if row is None:
@@ -301,28 +344,15 @@ def entries(config, run):
         if value.unit != row.unit:
             raise DatasheetError(f"{run.values_file}:{value.number}: unit {value.unit!r} of row {row.name}, "
                                  f"{config.path} gives {row.unit!r}")
-        found[row.name].append((value, *place(config, row, value, run.values_file)))
+        placed[row.name].append((value, *place(config, row, value, run.values_file)))
 
     result = []
     for row in config.rows:
-        status, placed = lines[row.name].status, found[row.name]
-        if status.startswith("not measured") == bool(placed):
-            raise DatasheetError(f"{run.table}:{lines[row.name].number}: row {row.name} is {status!r} "
-                                 f"with {len(placed)} values in {run.values_file}")
-        entry = Entry(row, status)
-
+        entry = Entry(row, verdict(run.report, row, run.spec))
         for corner in config.corners:
-            values = [value.value for value, kind, name, _ in placed if kind == "corner" and name == corner.name]
+            values = [value.value for value, kind, name in placed[row.name] if kind == "corner" and name == corner.name]
             if values:
                 entry.by_corner[corner.name] = row.worst(values)
-
-        singles = [(value.value, label) for value, kind, _, label in placed if kind in ("statistic", "cell")]
-        samples = [value for value, kind, _, _ in placed if kind == "sample"]
-        for base in dict.fromkeys(SAMPLE_PLACE.fullmatch(value.where)["base"] for value in samples):
-            group = [value.value for value in samples if SAMPLE_PLACE.fullmatch(value.where)["base"] == base]
-            singles.append((row.worst(group), f"worst of {len(group)} samples at {base}"))
-        if singles:
-            entry.single = min(singles, key=lambda pair: row.margin(pair[0]))
         result.append(entry)
     return result
 
@@ -373,16 +403,82 @@ def pin_records(config, cell):
             for pin, direction, function in PINS]
 
 
-def render(config, run, commit):
+def names(words):
+    """Network names in italics, joined by commas and a last and."""
+    marked = [f"*{word}*" for word in words]
+    return ", ".join(marked[:-1]) + " and " + marked[-1] if len(marked) > 1 else "".join(marked)
+
+
+def config_limit(config, name, bound):
+    row = next((row for row in config.rows if row.name == name), None)
+    value = None if row is None else getattr(row, bound)
+    if value is None:
+        raise DatasheetError(f"{config.path}: no row {name} with a {bound}")
+    return value
+
+
+def application_notes(config, run, schematic, loads):
+    """Section 5 from the report of amats loads, which must be made from the run's schematic."""
+    made, sha = loads.inputs["schematic"]
+    if made != schematic or not run.inputs[schematic].startswith(sha):
+        raise DatasheetError(f"{loads.path}: made from {made} with sha256 {sha}, the sign-off run's {schematic} has "
+                             f"{run.inputs[schematic][:12]}; run make loads")
+    if missing := [corner.name for corner in config.corners if corner.name not in loads.corners]:
+        raise DatasheetError(f"{loads.path}: corner {missing[0]} of {config.path} was not run")
+    margin_limit = config_limit(config, "phase_margin", "minimum")
+    gain_limit = config_limit(config, "dc_gain", "minimum")
+    extra = [name for name in loads.corners if name not in [corner.name for corner in config.corners]]
+
+    text = heading("5. Application notes")
+    text += paragraph(f"The figures of this section come from ``amats loads`` at commit {loads.commit}, run on "
+                      f"the rc-extracted netlist with sha256 {loads.inputs['extracted netlist'][1]} at every corner "
+                      f"above" + (f" and at {' and '.join(extra)}" if extra else "") + ".")
+
+    text += heading("5.1 Load", "-")
+    held = smallest_load(loads.loads, loads.margins, margin_limit)
+    if held is None:
+        text += paragraph(f"The phase margin falls under {margin_limit:g} deg at some corner at every load that "
+                          "was run. The table below gives the least phase margin over the corners at each load.")
+    else:
+        text += paragraph(f"The phase margin holds {margin_limit:g} deg at every corner from a load of {held:g} pF "
+                          "at OUT. The table below gives the least phase margin over the corners at each load "
+                          "that was run.")
+    records = []
+    for index, load in enumerate(loads.loads):
+        value, corner = least({name: values[index] for name, values in loads.margins.items()})
+        records.append([f"{load:g}", f"{value:.2f}", corner])
+    text += list_table("Phase margin by load", ["Load (pF)", "Least phase margin (deg)", "Corner"], records)
+
+    text += heading("5.2 Feedback", "-")
+    margin_held = [name for name, *_ in loads.networks if least(loads.feedback_margin[name])[0] >= margin_limit]
+    both = [name for name in margin_held if least(loads.feedback_gain[name])[0] >= gain_limit]
+    text += paragraph("Feedback should be capacitive, or resistive of 1 MOhm and more with a feed-forward "
+                      "capacitor across the upper resistor. The table below gives the least phase margin and "
+                      "the least loop gain at 10 Hz over the corners for each network that was run.")
+    words = [f"{names(both)} {'holds' if len(both) == 1 else 'hold'}" if both else "none holds"]
+    words[0] += f" {margin_limit:g} deg and {gain_limit:g} dB at every corner"
+    if margin_only := [name for name in margin_held if name not in both]:
+        words.append(f"{names(margin_only)} {'holds' if len(margin_only) == 1 else 'hold'} the phase margin "
+                     "with less loop gain")
+    text += paragraph("Of these networks, " + ", and ".join(words) + ".")
+    records = []
+    for name, *parts in loads.networks:
+        margin, gain = least(loads.feedback_margin[name]), least(loads.feedback_gain[name])
+        records.append([name, *parts, f"{margin[0]:.2f} ({margin[1]})", f"{gain[0]:.2f} ({gain[1]})"])
+    text += list_table("Feedback", ["Network", "Rtop", "Ctop", "Rbottom", "Cbottom", "Cload",
+                                    "Least phase margin (deg)", "Least loop gain (dB)"], records)
+    return text
+
+
+def render(config, run, commit, loads):
     if not COMMIT.fullmatch(commit):
         raise DatasheetError(f"commit {commit!r} is not a git hash in hexadecimal")
     schematic = config.schematic.format(cell=run.name)
     if schematic not in run.inputs:
-        raise DatasheetError(f"{run.folder}/report.json: inputs hold no {schematic}")
+        raise DatasheetError(f"{run.report}: inputs hold no {schematic}")
 
     pins = pin_records(config, run.name)
     sheet = entries(config, run)
-    single = any(entry.row.samples or entry.single for entry in sheet)
 
     text = [f".. Generated by amats datasheet from the sign-off run in {run.folder}.",
             ".. Do not edit this file. Run make datasheet after a sign-off run instead.", ""]
@@ -406,23 +502,21 @@ def render(config, run, commit):
                       "several conditions gives the worst of them at each corner. That is the least value for "
                       "a minimum, the greatest for a maximum, and for a window the value farthest outside it "
                       "or, when all are inside, the one nearest a bound.")
-    if single:
-        text += paragraph("A row over mismatch samples has one value, given in the column Single value with "
-                          "its statistic and corner.")
-    text += paragraph("A corner that a measured row was not run at reads not run. Stretch rows are marked in "
-                      "the status and gate nothing.")
+    text += paragraph("The worst value, the place where it was found and the status are the sign-off's own. A "
+                      "row over mismatch samples has only its worst value, with its statistic and corner. A "
+                      "corner that a measured row was not run at reads not run. Stretch rows are marked in the "
+                      "status and gate nothing, and open marks a row on the pending list.")
 
-    header = ["Row", "Limit", "Unit", *[corner.name for corner in config.corners]]
-    header += ["Single value"] * single + ["Status"]
+    header = ["Row", "Limit", "Unit", *[corner.name for corner in config.corners], "Worst", "Status"]
     records = []
     for entry in sheet:
         record = [f"``{entry.row.name}``", limit_words(entry.row), entry.row.unit]
         missing = "not run" if entry.by_corner else ""
         record += [number(entry.by_corner[corner.name]) if corner.name in entry.by_corner else missing
                    for corner in config.corners]
-        if single:
-            record.append(f"{number(entry.single[0])} ({entry.single[1]})" if entry.single else "")
-        records.append(record + [entry.status])
+        worst = entry.verdict.worst
+        record.append(f"{number(worst)} ({entry.verdict.where})" if worst is not None else "")
+        records.append(record + [entry.verdict.status])
     text += list_table("Performance by corner", header, records)
 
     text += paragraph(f"The values come from ``signoff run {config.path}`` with verdict {run.verdict}, read "
@@ -433,11 +527,13 @@ def render(config, run, commit):
     text += paragraph("The rows measure the quantities below.")
     text += list_table("Rows", ["Row", "Quantity"],
                        [[f"``{row.name}``", row.about or row.name] for row in config.rows])
+
+    text += application_notes(config, run, schematic, loads)
     return "\n".join(text).rstrip("\n") + "\n"
 
 
-def write_datasheet(run_folder, out, commit, config="signoff/ota_fc.toml", root="."):
-    text = render(read_config(config, root), read_run(run_folder), commit)
+def write_datasheet(run_folder, out, commit, loads, config="signoff/ota_fc.toml", root="."):
+    text = render(read_config(config, root), read_run(run_folder), commit, read_loads(loads))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return text

@@ -9,15 +9,19 @@ from pathlib import Path
 import pytest
 
 from amats.cli import main
-from amats.datasheet import DatasheetError, entries, limit_text, read_config, read_run, write_datasheet
+from amats.datasheet import DatasheetError, Verdict, entries, read_config, read_run, write_datasheet
+from amats.loads import LoadsError
 
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "ota_fc.toml"
 LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
 
-# A copy of the output of a sign-off run of ota_fc, with report.json trimmed to
-# the keys that the datasheet reads
-RUN = ROOT / "tests" / "cases" / "datasheet_run"
+# A copy of report.json and spec/values.csv of signoff run signoff/ota_fc.toml
+# at 96a0437, with report.json trimmed to the keys that the datasheet reads,
+# and a copy of the load and feedback report of make loads at 79d35aa, whose
+# netlists are those of the run
+RUN   = ROOT / "tests" / "cases" / "datasheet_run"
+LOADS = ROOT / "tests" / "cases" / "loads.md"
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs"]
 
@@ -60,20 +64,34 @@ def copied_run(tmp_path):
     return folder
 
 
+def limits_of(row):
+    """The limit as signoff writes it into an item's text."""
+    return ", ".join(f"at {word} {bar:.7g}" for word, bar in (("least", row.minimum), ("most", row.maximum))
+                     if bar is not None)
+
+
 def synthetic_run(tmp_path, records, text=CONDITIONED):
-    """A run of a configuration of its own: the values given, every other row not measured."""
+    """A run of a configuration of its own: each measured row met with its first value as the worst."""
     config = tmp_path / "ota_fc.toml"
     config.write_text(text)
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
-    shutil.copy(RUN / "report.json", folder / "report.json")
+    report = json.loads((RUN / "report.json").read_text())
 
-    measured = {name for name, *_ in records}
-    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---" * 8 + "|"]
+    items, notes, figures = [], [], {}
     for row in read_config(config, ROOT).rows:
-        status = "met" if row.name in measured else "not measured"
-        lines.append(f"| {row.about or row.name} | {limit_text(row)} |  | {row.unit} |  |  |  | {status} |")
-    (folder / "spec" / "table.md").write_text("\n".join(lines) + "\n")
+        first = next(((where, value) for name, where, value, _ in records if name == row.name), None)
+        if first is None:
+            result, word = "there is no [[bench]] yet", "not measured"
+        else:
+            result, word = f"{first[1]:.7g} {row.unit} ({limits_of(row)}) at {first[0]}", "met"
+            figures[f"spec.{row.name}"] = {"value": first[1], "recorded": False, "scale": None}
+        if row.stretch:
+            notes.append(f"stretch row {row.name}, {word}: {result}")
+        else:
+            items.append({"name": row.name, "status": "pass" if first else "fail", "text": result})
+    report["checks"] = {"spec": {"items": items, "notes": notes, "figures": figures}}
+    (folder / "report.json").write_text(json.dumps(report))
 
     with open(folder / "spec" / "values.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -88,6 +106,21 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
+def edit_report(run, change):
+    path = run / "report.json"
+    report = json.loads(path.read_text())
+    change(report, report["checks"]["spec"])
+    path.write_text(json.dumps(report))
+
+
+def item(spec, name):
+    return next(entry for entry in spec["items"] if entry["name"] == name)
+
+
+def lines_of(tmp_path, run=RUN, loads=LOADS, config=CONFIG):
+    return write_datasheet(run, tmp_path / "ota_fc.rst", "c0fb1a4", loads, config, ROOT).splitlines()
+
+
 # ------------------------------------------------------------------------------
 # Copied run
 # ------------------------------------------------------------------------------
@@ -99,40 +132,148 @@ def test_dc_gain_at_every_corner_is_the_run_value():
     entry = sheet_of(CONFIG, RUN)["dc_gain"]
     assert list(entry.by_corner) == CORNERS
     assert entry.by_corner == expected
-    assert entry.status == "met"
+    assert entry.verdict == Verdict("met", 67.55507, "ss_cold")
 
 
-def test_table_lines_of_dc_gain_and_stretch_rows(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    text = write_datasheet("tests/cases/datasheet_run", tmp_path / "ota_fc.rst", "c0fb1a4")
-    lines = text.splitlines()
+def test_verdicts_of_stretch_pending_and_sample_rows():
+    sheet = sheet_of(CONFIG, RUN)
+    assert sheet["gate_area"].verdict == Verdict("missed (stretch)", 2104.768, "tt")
+    assert sheet["ugb_trimmed"].verdict == Verdict("not measured, open")
+    assert sheet["offset_sigma"].verdict == Verdict("met (stretch)", 1.547447267584486, "tt, sigma of 40 samples")
+    assert sheet["cmrr_mc"].verdict == Verdict("met (stretch)", 60.430478, "tt sample 37")
+    assert sheet["cmrr_mc"].by_corner == {}
+
+
+def test_table_lines_of_dc_gain_and_stretch_rows(tmp_path):
+    lines = lines_of(tmp_path)
     start = lines.index("   * - ``dc_gain``")
-    assert lines[start + 3:start + 10] == [
-        "     - 70.866", "     - 68.465", "     - 69.385", "     - 71.111", "     - 71.502", "     - 69.866",
-        "     - 71.847"]
+    assert lines[start + 3:start + 12] == [
+        "     - 69.73", "     - 67.555", "     - 68.183", "     - 70.037", "     - 70.036", "     - 68.853",
+        "     - 70.609", "     - 67.555 (ss_cold)", "     - met"]
     start = lines.index("   * - ``gate_area``")
-    assert lines[start + 11] == "     - missed (stretch)"
+    assert lines[start + 10:start + 12] == ["     - 2104.8 (tt)", "     - missed (stretch)"]
+    start = lines.index("   * - ``ugb_trimmed``")
+    assert lines[start + 3:start + 12] == ["     -"] * 8 + ["     - not measured, open"]
 
 
 def test_output_names_the_run_and_the_commit(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    text = write_datasheet("tests/cases/datasheet_run", tmp_path / "ota_fc.rst", "c0fb1a4")
+    text = write_datasheet("tests/cases/datasheet_run", tmp_path / "ota_fc.rst", "c0fb1a4", LOADS)
     words = " ".join(text.split())
     assert text.startswith(".. Generated by amats datasheet from the sign-off run in tests/cases/datasheet_run.")
     assert "``signoff run signoff/ota_fc.toml`` with verdict OPEN" in words
     assert "generated at commit c0fb1a4" in words
-    assert "``cells/ota_fc.spice`` has sha256 19b81c7fac78." in words
+    assert "``cells/ota_fc.spice`` has sha256 9e8ea6a4d2ac." in words
     assert (tmp_path / "ota_fc.rst").read_text() == text
 
 
 def test_command_line(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "doc" / "ota_fc.rst"
-    assert main(["datasheet", "tests/cases/datasheet_run", str(out), "--commit", "c0fb1a4"]) == 0
+    assert main(["datasheet", "tests/cases/datasheet_run", str(out), "--commit", "c0fb1a4",
+                 "--loads", "tests/cases/loads.md"]) == 0
     assert "commit c0fb1a4" in out.read_text()
     assert main(["datasheet", str(tmp_path / "absent"), str(out), "--commit", "c0fb1a4"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "no such run folder" in error
+
+
+# ------------------------------------------------------------------------------
+# The sign-off's verdict against values.csv
+# ------------------------------------------------------------------------------
+
+def test_report_json_wins_where_values_csv_disagrees(tmp_path):
+    run = copied_run(tmp_path)
+
+    def missed(report, spec):
+        item(spec, "dc_gain").update(status="fail", text="59.5 dB (at least 60) at ss_hot; 7 values from 59.5 to 70.6")
+        spec["figures"]["spec.dc_gain"]["value"] = 59.5
+        item(spec, "ugb").update(text="22.5 MHz (at least 20) at tt; 7 values from 22.5 to 31.9")
+        spec["figures"]["spec.ugb"]["value"] = 22.5
+
+    edit_report(run, missed)
+    edit(run / "spec" / "values.csv", "ugb,ss_cold,21.98285,", "ugb,ss_cold,19.5,")
+    sheet = sheet_of(CONFIG, run)
+    assert sheet["dc_gain"].verdict == Verdict("missed", 59.5, "ss_hot")
+    assert sheet["dc_gain"].by_corner["ss_hot"] == 68.1832
+    assert sheet["ugb"].verdict == Verdict("met", 22.5, "tt")
+    assert sheet["ugb"].by_corner["ss_cold"] == 19.5
+
+    lines = lines_of(tmp_path, run)
+    start = lines.index("   * - ``ugb``")
+    assert lines[start + 4] == "     - 19.5"
+    assert lines[start + 10:start + 12] == ["     - 22.5 (tt)", "     - met"]
+
+
+def test_row_judged_on_the_schematic(tmp_path):
+    run = copied_run(tmp_path)
+
+    def schematic(report, spec):
+        item(spec, "dc_gain").update(status="fail", text="ota_fc has no layout yet; met on the schematic")
+        spec["items"].append({"name": "dc_gain/schematic", "status": "pass", "text": "68.1 dB (at least 60) at ss_hot"})
+        spec["figures"]["spec.dc_gain.schematic"] = spec["figures"].pop("spec.dc_gain") | {"value": 68.1}
+
+    edit_report(run, schematic)
+    assert sheet_of(CONFIG, run)["dc_gain"].verdict == Verdict("met on the schematic", 68.1, "ss_hot")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda report, spec: spec["items"].remove(item(spec, "phase_margin")), "row phase_margin has no item"),
+    (lambda report, spec: spec["notes"].pop(1), "stretch row gate_area has no notes"),
+    (lambda report, spec: spec["notes"].append(spec["notes"][1]), "stretch row gate_area has 2 notes"),
+    (lambda report, spec: report["checks"].pop("spec"), "no spec check"),
+])
+def test_row_absent_from_report_fails(tmp_path, change, words):
+    run = copied_run(tmp_path)
+    edit_report(run, change)
+    with pytest.raises(DatasheetError, match=words):
+        entries(read_config(CONFIG, ROOT), read_run(run))
+
+
+def test_row_absent_from_report_is_one_line(tmp_path, capsys):
+    run = copied_run(tmp_path)
+    edit_report(run, lambda report, spec: spec["items"].remove(item(spec, "dc_gain")))
+    out = tmp_path / "ota_fc.rst"
+    assert main(["datasheet", str(run), str(out), "--commit", "c0fb1a4", "--loads", str(LOADS),
+                 "--config", str(CONFIG)]) == 1
+    error = capsys.readouterr().err
+    assert error == f"amats: {run / 'report.json'}: row dc_gain has no item in the spec check\n"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda report, spec: spec.update(items={}), "items are not each a name"),
+    (lambda report, spec: item(spec, "ugb").update(status="passed"), "items are not each a name"),
+    (lambda report, spec: item(spec, "ugb").pop("text"), "items are not each a name"),
+    (lambda report, spec: spec.update(notes="none"), "notes are not a list"),
+    (lambda report, spec: spec.update(figures=[]), "figures are not a table"),
+    (lambda report, spec: spec["figures"]["spec.ugb"].update(value="21.98"), "figure spec.ugb is not a finite"),
+    (lambda report, spec: spec["figures"]["spec.ugb"].update(value=float("nan")), "figure spec.ugb is not a finite"),
+    (lambda report, spec: spec["figures"]["spec.ugb"].update(value=21.9), "worst value 21.98285 and the figure 21.9"),
+    (lambda report, spec: spec["figures"].pop("spec.ugb"), "row ugb is 'met' with no figure"),
+    (lambda report, spec: spec["figures"].pop("spec.noise"), "row noise is 'met \\(stretch\\)' with no figure"),
+    (lambda report, spec: item(spec, "ugb").update(text="21.98285 MHz at ss_cold"), "no worst value in"),
+    (lambda report, spec: item(spec, "ugb").update(text="21.98285 kHz (at least 20) at ss_cold"), "no worst value"),
+    (lambda report, spec: item(spec, "ugb_trimmed").update(status="pass"), "'met, open' with no figure"),
+    (lambda report, spec: report.pop("verdict"), "verdict None"),
+    (lambda report, spec: report["inputs"].update({"cells/ota_fc.spice": "9e8ea6a4"}), "sha256"),
+])
+def test_garbled_report_fails(tmp_path, change, words):
+    run = copied_run(tmp_path)
+    edit_report(run, change)
+    with pytest.raises(DatasheetError, match=words):
+        entries(read_config(CONFIG, ROOT), read_run(run))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"verdict": "OPEN",', "", "verdict None"),
+    ("{", "[", "not JSON"),
+])
+def test_report_that_is_no_json_object_fails(tmp_path, old, new, words):
+    run = copied_run(tmp_path)
+    edit(run / "report.json", old, new)
+    with pytest.raises(DatasheetError, match=words):
+        read_run(run)
 
 
 # ------------------------------------------------------------------------------
@@ -161,11 +302,9 @@ def test_worst_of_conditions_at_a_corner(tmp_path, row, first, second, worst):
     assert entry.by_corner == {"tt": 25.0, "ss_hot": worst}
 
 
-def test_corner_that_a_measured_row_was_not_run_at(tmp_path, monkeypatch):
+def test_corner_that_a_measured_row_was_not_run_at(tmp_path):
     config, run = synthetic_run(tmp_path, [("swing_drop", "tt vcm=0.9", 0.2, "V")])
-    monkeypatch.chdir(ROOT)
-    text = write_datasheet(run, tmp_path / "ota_fc.rst", "c0fb1a4", config)
-    lines = text.splitlines()
+    lines = lines_of(tmp_path, run, config=config)
     start = lines.index("   * - ``swing_drop``")
     assert lines[start + 3:start + 5] == ["     - 0.2", "     - not run"]
 
@@ -174,20 +313,12 @@ def test_corner_that_a_measured_row_was_not_run_at(tmp_path, monkeypatch):
 # Mismatch samples
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("first, second, worst", [(23.0, 27.2, 27.2), (27.2, 23.0, 27.2), (22.4, 27.0, 22.4)])
-def test_worst_of_samples(tmp_path, first, second, worst):
-    records = [("ugb_trimmed_mc", "tt sample 1", first, "MHz"), ("ugb_trimmed_mc", "tt sample 2", second, "MHz"),
-               ("ugb_trimmed_mc", "tt sample 3", 25.0, "MHz")]
-    entry = sheet_of(*synthetic_run(tmp_path, records))["ugb_trimmed_mc"]
-    assert entry.by_corner == {}
-    assert entry.single == (worst, "worst of 3 samples at tt")
-
-
-def test_statistic_of_samples(tmp_path, monkeypatch):
+def test_statistic_of_samples(tmp_path):
     config, run = synthetic_run(tmp_path, [("offset_sigma", "tt, sigma of 40 samples", 1.25, "mV")])
-    assert sheet_of(config, run)["offset_sigma"].single == (1.25, "sigma of 40 samples at tt")
-    monkeypatch.chdir(ROOT)
-    assert "     - 1.25 (sigma of 40 samples at tt)" in write_datasheet(run, tmp_path / "o.rst", "c0fb1a4", config)
+    entry = sheet_of(config, run)["offset_sigma"]
+    assert entry.by_corner == {}
+    assert entry.verdict == Verdict("met (stretch)", 1.25, "tt, sigma of 40 samples")
+    assert "     - 1.25 (tt, sigma of 40 samples)" in lines_of(tmp_path, run, config=config)
 
 
 @pytest.mark.parametrize("row, where, unit, words", [
@@ -203,10 +334,10 @@ def test_sample_where_that_does_not_fit_fails(tmp_path, row, where, unit, words)
 
 
 # ------------------------------------------------------------------------------
-# Missing and garbled inputs
+# Missing and garbled values
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["report.json", "spec/table.md", "spec/values.csv"])
+@pytest.mark.parametrize("name", ["report.json", "spec/values.csv"])
 def test_missing_file_fails(tmp_path, name):
     run = copied_run(tmp_path)
     (run / name).unlink()
@@ -219,24 +350,16 @@ def test_missing_folder_fails(tmp_path):
         read_run(tmp_path / "absent")
 
 
-@pytest.mark.parametrize("name, old, new, words", [
-    ("report.json", '"verdict": "OPEN",', "", "verdict None"),
-    ("report.json", "{", "[", "not JSON"),
-    ("report.json", '"cells/ota_fc.spice": "19b81c7f', '"cells/ota_fc.spice": "19b81c7', "sha256"),
-    ("spec/table.md", "| Row | Limit |", "| Name | Limit |", "not the header"),
-    ("spec/table.md", "|---|---|", "|---|", "not the rule"),
-    ("spec/table.md", "| 68.465 | dB |", "| 68.465 dB |", "7 fields, expected 8"),
-    ("spec/table.md", "| 68.465 | dB |", "| 68.465 | dB | x |", "9 fields, expected 8"),
-    ("spec/table.md", "ss_cold | 68.465 | 71.847 | met |", "ss_cold | 68.465 | 71.847 | passed |", "status"),
-    ("spec/values.csv", "row,where,value,unit,netlist", "row,corner,value,unit,netlist", "header"),
-    ("spec/values.csv", "dc_gain,tt,70.86572,", "dc_gain,tt,70.86572 dB,", "not a number"),
-    ("spec/values.csv", "dc_gain,tt,70.86572,", "dc_gain,tt,nan,", "not finite"),
-    ("spec/values.csv", "dc_gain,tt,70.86572,dB,layout", "dc_gain,tt,70.86572,dB", "4 fields"),
-    ("spec/values.csv", "dc_gain,tt,70.86572,dB,layout", "dc_gain,tt,70.86572,dB,configured", "netlist"),
+@pytest.mark.parametrize("old, new, words", [
+    ("row,where,value,unit,netlist", "row,corner,value,unit,netlist", "header"),
+    ("dc_gain,tt,69.73035,", "dc_gain,tt,69.73035 dB,", "not a number"),
+    ("dc_gain,tt,69.73035,", "dc_gain,tt,nan,", "not finite"),
+    ("dc_gain,tt,69.73035,dB,layout", "dc_gain,tt,69.73035,dB", "4 fields"),
+    ("dc_gain,tt,69.73035,dB,layout", "dc_gain,tt,69.73035,dB,configured", "netlist"),
 ])
-def test_garbled_run_file_fails(tmp_path, name, old, new, words):
+def test_garbled_values_fail(tmp_path, old, new, words):
     run = copied_run(tmp_path)
-    edit(run / name, old, new)
+    edit(run / "spec" / "values.csv", old, new)
     with pytest.raises(DatasheetError, match=words):
         entries(read_config(CONFIG, ROOT), read_run(run))
 
@@ -247,34 +370,12 @@ def test_garbled_run_file_fails(tmp_path, name, old, new, words):
     ("dc_gain,tt,", "dc_gain,tt vcm=0.9,", "no condition of the row"),
     ("sat_margin,tt vcm=0.9,", "sat_margin,tt vdd=1.7,", "no condition of the row"),
     ("sat_margin,tt vcm=0.9,", "sat_margin,tt vcm,", "no condition of the row"),
-    ("dc_gain,tt,70.86572,dB,", "dc_gain,tt,70.86572,mV,", "unit 'mV'"),
+    ("dc_gain,tt,69.73035,dB,", "dc_gain,tt,69.73035,mV,", "unit 'mV'"),
 ])
 def test_value_that_fits_no_row_or_corner_fails(tmp_path, old, new, words):
     run = copied_run(tmp_path)
     edit(run / "spec" / "values.csv", old, new)
     with pytest.raises(DatasheetError, match=words):
-        entries(read_config(CONFIG, ROOT), read_run(run))
-
-
-@pytest.mark.parametrize("old, new, words", [
-    ("| core current after a 1 us and a 1 ms supply ramp against its operating point |", "| core current |",
-     "row startup of .* has no line"),
-    ("| at least 10 | 11.847 | V/us |", "| at least 11 | 11.847 | V/us |", "has limit 'at least 11'"),
-    ("| MHz |  |  |  | not measured |", "| MHz |  |  |  | met |", "row ugb_trimmed is 'met' with 0 values"),
-    ("| 0.0034932 | met |", "| 0.0034932 | not measured |", "row startup_release is 'not measured' with 7"),
-])
-def test_table_that_does_not_fit_the_configuration_fails(tmp_path, old, new, words):
-    run = copied_run(tmp_path)
-    edit(run / "spec" / "table.md", old, new)
-    with pytest.raises(DatasheetError, match=words):
-        entries(read_config(CONFIG, ROOT), read_run(run))
-
-
-def test_extra_table_line_fails(tmp_path):
-    run = copied_run(tmp_path)
-    with open(run / "spec" / "table.md", "a") as stream:
-        stream.write("| open-loop gain | at least 80 |  | dB |  |  |  | not measured |\n")
-    with pytest.raises(DatasheetError, match="'open-loop gain' is no row"):
         entries(read_config(CONFIG, ROOT), read_run(run))
 
 
@@ -285,23 +386,21 @@ def test_extra_table_line_fails(tmp_path):
 def test_pins_that_differ_from_the_ports_fail(tmp_path, ports, words):
     config, run = synthetic_run(tmp_path, [], CONDITIONED.replace("VDD VSS INP INN OUT", ports))
     with pytest.raises(DatasheetError, match=words):
-        write_datasheet(run, tmp_path / "ota_fc.rst", "c0fb1a4", config, ROOT)
+        lines_of(tmp_path, run, config=config)
 
 
 @pytest.mark.parametrize("commit", ["", "c0fb1a", "C0FB1A4", "c0fb1a4 ", "main"])
 def test_commit_that_is_no_hash_fails(tmp_path, commit):
     with pytest.raises(DatasheetError, match="not a git hash"):
-        write_datasheet(RUN, tmp_path / "ota_fc.rst", commit, CONFIG, ROOT)
+        write_datasheet(RUN, tmp_path / "ota_fc.rst", commit, LOADS, CONFIG, ROOT)
     assert not (tmp_path / "ota_fc.rst").exists()
 
 
 def test_run_without_the_schematic_input_fails(tmp_path):
     run = copied_run(tmp_path)
-    report = json.loads((run / "report.json").read_text())
-    del report["inputs"]["cells/ota_fc.spice"]
-    (run / "report.json").write_text(json.dumps(report))
+    edit_report(run, lambda report, spec: report["inputs"].pop("cells/ota_fc.spice"))
     with pytest.raises(DatasheetError, match="inputs hold no cells/ota_fc.spice"):
-        write_datasheet(run, tmp_path / "ota_fc.rst", "c0fb1a4", CONFIG, ROOT)
+        lines_of(tmp_path, run)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -315,3 +414,66 @@ def test_garbled_configuration_fails(tmp_path, text, words):
     config.write_text(text)
     with pytest.raises(DatasheetError, match=words):
         read_config(config, ROOT)
+
+
+# ------------------------------------------------------------------------------
+# Application notes
+# ------------------------------------------------------------------------------
+
+def loads_with(tmp_path, old, new):
+    path = tmp_path / "loads.md"
+    path.write_text(LOADS.read_text().replace(old, new))
+    return path
+
+
+def test_load_note_and_its_table(tmp_path):
+    lines = lines_of(tmp_path)
+    words = " ".join(lines)
+    assert "from ``amats loads`` at commit 79d35aa, run on the rc-extracted netlist with sha256 f229df205684" in words
+    assert "holds 60 deg at every corner from a load of 1.75 pF at OUT" in words
+    start = lines.index(".. list-table:: Phase margin by load")
+    assert lines[start + 6:start + 9] == ["   * - 0.5", "     - 32.55", "     - ff_hot"]
+    assert lines[start + 12:start + 15] == ["   * - 1.5", "     - 57.97", "     - ff_hot vdd=1.62"]
+
+
+@pytest.mark.parametrize("edge, held", [("60.00", "1.75 pF"), ("59.99", "2 pF")])
+def test_load_note_just_at_and_past_the_limit(tmp_path, edge, held):
+    loads = loads_with(tmp_path, "| tt | 39.61 | 54.14 | 62.49 | 65.42 |", f"| tt | 39.61 | 54.14 | 62.49 | {edge} |")
+    assert f"from a load of {held} at OUT" in " ".join(lines_of(tmp_path, loads=loads))
+
+
+def test_feedback_note_and_its_table(tmp_path):
+    lines = lines_of(tmp_path)
+    words = " ".join(lines)
+    assert ("Of these networks, *capacitive* holds 60 deg and 60 dB at every corner, and *10 MOhm, feed-forward* "
+            "and *1 MOhm, feed-forward* hold the phase margin with less loop gain.") in words
+    start = lines.index("   * - 50 kOhm")
+    assert lines[start + 6:start + 8] == ["     - 53.38 (ff_hot)", "     - 24.65 (ss_cold)"]
+
+
+def test_feedback_note_when_no_network_holds(tmp_path):
+    loads = loads_with(tmp_path, "| ss_cold | 61.45 |", "| ss_cold | 59.99 |")
+    assert "Of these networks, none holds 60 deg and 60 dB at every corner, and *capacitive*, *10 MOhm" in \
+        " ".join(lines_of(tmp_path, loads=loads))
+
+
+def test_loads_of_another_schematic_fail(tmp_path):
+    loads = loads_with(tmp_path, "| schematic | cells/ota_fc.spice | 9e8ea6a4d2ac |",
+                       "| schematic | cells/ota_fc.spice | 19b81c7fac78 |")
+    with pytest.raises(DatasheetError, match="made from cells/ota_fc.spice with sha256 19b81c7fac78.*run make loads"):
+        lines_of(tmp_path, loads=loads)
+
+
+def test_loads_without_a_corner_fail(tmp_path):
+    text = LOADS.read_text()
+    loads = tmp_path / "loads.md"
+    loads.write_text("\n".join(line for line in text.splitlines() if not line.startswith("| sf |")) + "\n")
+    with pytest.raises(DatasheetError, match="corner sf of .* was not run"):
+        lines_of(tmp_path, loads=loads)
+
+
+def test_missing_or_garbled_loads_fail(tmp_path):
+    with pytest.raises(LoadsError, match="no such file"):
+        lines_of(tmp_path, loads=tmp_path / "absent.md")
+    with pytest.raises(LoadsError, match="not a number"):
+        lines_of(tmp_path, loads=loads_with(tmp_path, "| tt | 39.61 |", "| tt | 39.61 deg |"))

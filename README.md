@@ -134,7 +134,7 @@ concerned, and the command exits with status 1.
 | `amats layout` | `make build`, `make layout` | `build/gds/ota_fc.gds` |
 | `amats study temperature` | `make study` | no file (UGB at tt from -40 C to 125 C and its ratio are printed) |
 | `amats rails` | `make rails` | no file (the supply drop between matched halves of the rc-extracted netlist is printed; over 0.1 mV at the input it fails) |
-| `amats datasheet` | `make datasheet` | `doc/ota_fc.rst`, from the folder of the last sign-off run |
+| `amats datasheet` | `make datasheet` | `doc/ota_fc.rst`, from the folder of the last sign-off run and `doc/loads.md` |
 | `amats loads` | `make loads` | `doc/loads.md` (phase margin and loop gain of the rc-extracted netlist against load and feedback) |
 | `amats check-seed` | `make check-seed` | `doc/seed_vs_op.md` (the seed model against the op, ac and slew benches at every corner of the limits; a miss not listed in `designs/ota_fc/seed_misses.toml` fails) |
 
