@@ -32,6 +32,11 @@ Python packages into it with pip, and builds the netlist and layout.
 | `make ota` | the main job: `signoff run signoff/ota_fc.toml`, then the specification table |
 | `make test` | pytest, the rail check (`make rails`), then `signoff run signoff/ota_fc.toml` |
 
+From a new clone, run as a new user would, `make ota` took 26.6 min on
+2 cores in the review of the sized design. The sign-off alone (`signoff run signoff/ota_fc.toml -j 2`, with the
+build in place) took 11.3 min at 96a0437, 601 s of it in the specification
+check.
+
 CI runs `bash .ci/run`, which calls `make test` and prints the sign-off
 verdict and `signoff/pending`. Every make target runs Python and the `amats`
 command from `build/venv`.
@@ -161,11 +166,12 @@ and pytest holds the report's schematic digest equal to that of the
 committed netlist, so a changed sizing must be followed by `make loads` and
 a commit of `doc/loads.md`.
 
-`make size` runs ALC-PSO at the seed in the make variable SEED (1 unless
-given) with JOBS ngspice runs at a time (every core unless given), and takes
-minutes, so no CI target calls it. Its particle is the lead reference's
-specification vector with three channel lengths and the core's K; the
-sizing problem in `amats.optimize.problem` turns a particle into a seed
+`make size` runs ALC-PSO at the seed in the make variable SEED (2 unless
+given, the seed that gave the committed sizing) with JOBS ngspice runs at a
+time (every core unless given), and takes minutes, so no CI target calls
+it. Its particle is the lead reference's specification vector with three
+channel lengths and the core's K; the sizing problem in
+`amats.optimize.problem` turns a particle into a seed
 vector, and every candidate is simulated at nine corner settings for its
 operating point and at five for its loop gain, slew and noise before its
 area counts. The vector file names the optimiser, seed and run that made
