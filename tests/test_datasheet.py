@@ -230,14 +230,20 @@ def test_row_absent_from_report_fails(tmp_path, change, words):
         entries(read_config(CONFIG, ROOT), read_run(run))
 
 
-def test_row_absent_from_report_is_one_line(tmp_path, capsys):
+@pytest.mark.parametrize("spoil, words", [
+    (lambda path: path.unlink(), "no such file"),
+    (lambda path: path.write_text(path.read_text()[:-40]), "not JSON"),
+    (lambda path: path.write_text(path.read_text().replace('"name": "dc_gain"', '"name": "dc_gain_old"')),
+     "row dc_gain has no item in the spec check"),
+])
+def test_report_error_is_one_line(tmp_path, capsys, spoil, words):
     run = copied_run(tmp_path)
-    edit_report(run, lambda report, spec: spec["items"].remove(item(spec, "dc_gain")))
+    spoil(run / "report.json")
     out = tmp_path / "ota_fc.rst"
     assert main(["datasheet", str(run), str(out), "--commit", "c0fb1a4", "--loads", str(LOADS),
                  "--config", str(CONFIG)]) == 1
     error = capsys.readouterr().err
-    assert error == f"amats: {run / 'report.json'}: row dc_gain has no item in the spec check\n"
+    assert error.startswith(f"amats: {run / 'report.json'}: {words}") and error.count("\n") == 1
     assert not out.exists()
 
 
