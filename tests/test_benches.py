@@ -35,10 +35,12 @@ def ac_tt():
 # ------------------------------------------------------------------------------
 
 def test_ugb_against_gm1(operating, ac_tt):
-    # A single-pole OTA crosses unity at gm1 / (2 pi CL); the 2 pF load
-    # dominates the output node, so the two agree within 15 %.
+    # A single-pole OTA crosses unity at gm1 / (2 pi CL). The second pole
+    # that the phase margin shows lowers the crossing to gm1 sin(PM) / (2 pi CL)
+    # for two poles; the output's own junction capacitance is left out, so
+    # the two agree within 15 %.
     devices, _, _ = operating
-    hand = devices["M1"]["gm"] / (2 * math.pi * 2e-12) / 1e6
+    hand = devices["M1"]["gm"] * math.sin(math.radians(ac_tt["pm_deg"])) / (2 * math.pi * 2e-12) / 1e6
     assert ac_tt["ugb_mhz"] == pytest.approx(hand, rel=0.15)
 
 

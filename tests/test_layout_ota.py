@@ -121,9 +121,11 @@ def test_supply_rails_joined(block):
     vdd = l2n.probe_net(chain[0], points["VDD"]).cluster_id
     vss = l2n.probe_net(chain[0], points["VSS"]).cluster_id
     taps = [inst.bbox() for name, inst in instances(layout, top).items() if name.startswith(f"{ota_fc.TOP}_tap")]
-    assert len(taps) == 3
+    # row 0 has the VSS rail; the PMOS rows above share a VDD rail in pairs
+    rails = 1 + len(ota_fc.ROWS) // 2
+    assert len(taps) == rails
     nets = [l2n.probe_net(chain[0], db.Point(box.center().x, (box.bottom + box.top) // 2)).cluster_id for box in taps]
-    assert sorted(nets) == sorted([vss, vdd, vdd]) and vdd != vss
+    assert sorted(nets) == sorted([vss] + [vdd] * (rails - 1)) and vdd != vss
 
 
 def beyond_taps(layout, cell):
@@ -154,7 +156,7 @@ def rows_with(change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda rows: rows[3].remove("MB5"), "leave out"),
+    (lambda rows: rows[5].remove("MB5"), "leave out"),
     (lambda rows: rows[0].append("M3"), "more than once"),
     (lambda rows: rows[4].append("M12"), "lacks"),
     (lambda rows: rows[0].insert(0, rows[0].pop(rows[0].index("M2"))), "apart"),

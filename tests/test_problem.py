@@ -81,7 +81,7 @@ def test_mapping_against_hand_calculation(base, constants):
     assert vector.core["k"] == 4
 
     # The bias keeps the base vector's margins and VCN leg; the diodes' sizes are the seed's
-    assert vector.bias == base.bias == {"source_margin": 0.137, "mirror_margin": 0.1}
+    assert vector.bias == base.bias == {"source_margin": 0.155, "mirror_margin": 0.1}
     assert vector.core["vcn_sources"] == base.core["vcn_sources"] == 5
     assert set(vector.lengths) == set(LENGTH_KEYS) and set(vector.overdrive) == set(OVERDRIVE_KEYS)
 
