@@ -7,8 +7,9 @@ AMATS  := $(VENV)/bin/amats
 SIZING := designs/ota_fc/sizing.toml
 TABLE  := build/signoff/ota_fc/spec/table.md
 
-# ALC-PSO at seed 2 gives the committed sizing; at seeds 1 and 3 it found no
-# feasible sizing in its budget (doc/compare.md)
+# ALC-PSO at seed 2 gave the plain-diode sizing that the committed vector
+# starts from; at seeds 1 and 3 it found no feasible sizing in its budget
+# (doc/compare.md)
 SEED  ?= 2
 SEEDS ?= 2
 JOBS  ?= $(shell nproc)

@@ -787,3 +787,157 @@ its own. Its failing cases are below.
      - low
      - The run table gives the offset estimate and the worst noise.
      - The committed ``designs/ota_fc/vector.toml``.
+
+10. Review of the sized design and of the wide-swing biases
+===========================================================
+
+The design that ``make size`` gave (ALC-PSO, seed 2, project at 38ddda2)
+was reviewed at the crossings of the specification's ranges, and the
+change that answers it (wide-swing cascode biases, the crossings kept as
+rows, step 3b of the plan) was reviewed again before it was built. Their
+findings X1 to X4, Q1 to Q3, P1 to P4 and P6 are tracked below against
+the v2 design. The figures after the fix come from the sign-off run of
+the v2 design on the rc-extracted layout (section 11) unless a test is
+named. The code-111 figures are emulated on the schematic by
+``tests/test_code111.py``, which adds 21 % of MB0's own current into VBN.
+
+.. list-table:: Findings on the sized design and on step 3b
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ff and at fs, 125 C, 1.62 V and 1.15 V out the loop gain was
+       57.50 dB and 57.53 dB, with M7 at 57.6 mV, because the lvt diode
+       MB5 (2.615 um long) fixed about 0.30 V on M5 at every corner.
+     - high
+     - MB5 is a pfet_01v8_lvt of M7's length (1.0 um), sized by the seed
+       for M5's Vdsat plus 158 mV of square-law margin; M4 and M5 are
+       2 um long and M6 and M7 1.45 times the W/L of the sized design.
+       The same cases now give 60.59 dB and 60.56 dB, with M7 at
+       75.7 mV at ff.
+     - ``dc_gain_range`` and ``sat_margin_crossings`` at
+       ``vdd = [1.62, 1.98]``, ``temp = [-40, 125]``,
+       ``vcm = [0.90, 1.15]`` at all nine corners.
+   * - X2
+     - VCN from the diode MB7 (3.5 um long, 0.55 V of Vdsat) moved from
+       0.94 V to 1.21 V over the passive crossings: M10 85.4 mV at ff,
+       -40 C, res high, and MB6 95.5 mV at ss, 125 C, res low.
+     - high
+     - MB7 is an nfet_01v8 of M9's length, sized for M10's Vdsat plus
+       100 mV, and its leg MB6 is a pfet_01v8 copy of the VBP diode's
+       finger (15 fingers), so the VCN current follows the folding
+       sources. The corners ff_high_cold and ss_low_hot are added. M10
+       now keeps 107.1 mV at ff, -40 C, res high, 1.98 V and 0.90 V,
+       and the least margin at ss, 125 C, res low, 1.62 V is 93.4 mV
+       (M8); MB6 is no longer the least device anywhere.
+     - Every row at ff_high_cold and ss_low_hot.
+   * - X3
+     - With every current 21 % up (code 111), M7 fell to 39.4 mV and
+       36.6 mV at ff and fs, 125 C, 1.62 V (55.5 dB), MB6 to 49.3 mV at
+       ss, 125 C, res low, and the supply current reached 245.4 uA at
+       ff_hot (schematic).
+     - high
+     - X1 and X2, and the margin is held at the codes that a part is
+       ever in. At the ss corners with code 111 the least margin is
+       113.6 mV (M5, ss_cold, 1.15 V out) and 108.6 mV (M7, ss_hot,
+       1.15 V out), and the gain at least 63.4 dB. At the fast corners,
+       where calibration never picks code 111, the emulation gives M7
+       52.9 mV and 48.4 mV at ff and fs, 125 C, 1.62 V (58.7 dB and
+       58.5 dB), and 267.3 uA at ff_hot; the trim step holds the
+       calibrated code there.
+     - ``tests/test_code111.py`` (the ss corners at both output ends,
+       100 mV, and their crossings, 50 mV, with 60 dB of gain). The op
+       bench at the calibrated code comes with the trim DAC.
+   * - X4
+     - Phase margin 53.0 deg at 1 pF and 34.5 deg at 0.5 pF (ff, 125 C,
+       1.62 V), and 56.2 deg with a 50 kOhm divider.
+     - medium
+     - The datasheet's application notes give the smallest load at
+       which 60 deg holds at every corner on the extracted layout and
+       the feedback that the block is made for, from ``make loads``.
+     - ``tests/test_loads.py`` and ``tests/test_datasheet.py``; the
+       committed ``doc/loads.md``.
+   * - Q1
+     - The worst-pick test of the sizing problem swapped only a dict's
+       order, so naming the last short row passed it.
+     - high
+     - The row judged first carries the larger shortfall in one case and
+       the smaller in the other.
+     - ``tests/test_problem.py::test_worst_row_named_in_either_order``.
+   * - Q2
+     - A ramp from 0 V let the sized core start through leakage without
+       MST1, so the start-up removal could not fail.
+     - high
+     - The startup bench holds vgp at VDD and vgn at VSS through each
+       ramp and releases them over 1 us; a core that conducts at release
+       gives no figures. Without MST1 the core stays dead 0.2 ms after
+       release at tt, ss_cold, ff_cold and sf (100 %). At ss_hot, ff_hot
+       and fs leakage starts it within 20 us, and at tt within about
+       0.2 ms on the schematic, so the read time must stay at 0.2 ms.
+     - The [[fault]] entry ``startup_removed`` against spec:startup,
+       ``tests/test_benches.py::test_sized_core_needs_its_start_up`` and
+       ``test_startup_bench_sees_a_dead_core``.
+   * - Q3
+     - The cascode-width patch edited only the sizing, so LVS and the
+       rebuilt check failed with the gain, and its figures were not the
+       patched design's. The datasheet decided verdicts of its own.
+     - medium
+     - The patch cuts M9 in the sizing and the netlist, and its header
+       gives the patched schematic's gain (40.48 dB at tt, 37.42 dB at
+       ss_hot). The datasheet takes every verdict and worst value from
+       report.json. The batch decks' equality with the benches is left
+       to the sizer's issue.
+     - The [[fault]] entry ``cascode_width_cut`` and
+       ``tests/test_datasheet.py::test_report_json_wins_where_values_csv_disagrees``.
+   * - P1
+     - A copy of M5 on VBP under a diode copy of M7, fed by a sink, set
+       VCP by two output conductances: a 5 % change of the sink's width
+       moved VCP from 0.77 V to 0.21 V.
+     - high
+     - Not built. Each cascode gate comes from one diode whose current
+       one mirror device sets (MB4 for VCP, MB6 for VCN). Over the 40
+       mismatch samples at tt VCP lies between 1.034 V and 1.095 V
+       (sigma 13.0 mV) and VCN between 1.033 V and 1.161 V (sigma
+       23.6 mV), read from each sample's op log, and the least margin
+       is 132.9 mV.
+     - ``sat_margin_mc`` (100 mV over the 40 samples at tt) and
+       ``tests/test_seed.py`` on the diodes' lengths and margins.
+   * - P2
+     - At ff, 125 C, 1.62 V and 1.15 V out with code 111 the two PMOS
+       devices leave about 37 mV for the bias's tracking.
+     - high
+     - The margin is held at the power-up code and, at the ss corners,
+       at code 111 (X3); the calibrated code is held from the trim step
+       on.
+     - ``tests/test_code111.py``; ``plan:case:headroom_code_111`` until
+       the trim DAC exists.
+   * - P3
+     - Phase margin 57.98 deg at 1.5 pF (ff, 125 C, 1.62 V, extracted).
+     - high
+     - As X4. The smallest load is stated from the project's own run.
+     - ``doc/loads.md`` and the datasheet's application notes.
+   * - P4
+     - The range rows and two corners were projected to take the
+       specification check to about 23 min on 2 cores, and the trim step
+       past 60 min.
+     - medium
+     - The slew deck steps at 20 ns and stops at 1.02 us instead of
+       5 us, with the same 1 ns step, which cut a slew run about three
+       times with every figure within 1e-4. The cmrr and ac decks are
+       unchanged, because their time goes into the operating point or a
+       narrower sweep moved UGB.
+     - The specification check's time on 2 cores, before and after, in
+       section 11.
+   * - P6
+     - 100 mV at every crossing took M4 to M7 widened by 1,329 um2 and
+       still left M3 at 97.4 mV and MRP2 at 60.8 mV.
+     - medium
+     - The margin holds 100 mV at the specification's seven corners and
+       50 mV at the crossings; the gain holds 60 dB everywhere. The
+       least crossing margin is MRP2's 59.9 mV at fs, 125 C, 1.62 V.
+     - ``sat_margin``, ``sat_margin_crossings`` and ``dc_gain_range``.

@@ -5,7 +5,11 @@ is `ota_fc`, a 1.8 V folded-cascode OTA with an nfet_01v8 input pair that
 drives 2 pF. The block makes its own bias in a constant-gm core whose only
 resistor, RS, is a res_high_po body, so the input pair's gm and the
 unity-gain bandwidth follow 1/RS and hold over temperature. A start-up
-circuit pulls the core out of its zero-current state. The seed sizing
+circuit pulls the core out of its zero-current state. The cascode gates
+VCP and VCN come from diodes of their cascode's own kind and length, sized
+so that the current source under each cascode sits at its saturation
+voltage plus a margin, which tracks the sources over process, supply and
+temperature. The seed sizing
 follows the folded-cascode design procedure of Performance Analysis of new
 Swarm Intelligence based Algorithms in optimizing the design of CMOS Folded
 Cascode OPAMP and Comparator Circuits (Sec. 3, part II) with square-law
@@ -91,7 +95,7 @@ block has no trim yet. The benches are listed below.
 | Bench | Circuit | Figures |
 |---|---|---|
 | ac | unity-gain loop broken by Tian's probe, load set by `cload` | dc_gain_db (10 Hz), ugb_mhz, pm_deg |
-| op | unity-gain buffer, operating point | idd_ua, sat_margin_mv (post script `amats.satmargin`) |
+| op | unity-gain buffer, operating point | idd_ua, vcp_v, vcn_v, sat_margin_mv (post script `amats.satmargin`) |
 | slew | unity-gain buffer, input stepped between 0.90 V and 1.15 V | sr_rise_vus, sr_fall_vus (20 % to 80 % of the settled step) |
 | psrr | unity-gain buffer, ac ripple on VDD, then on VSS | psrr_vdd_db, psrr_vss_db (10 Hz) |
 | cmrr | loop closed for DC by 1 GH, ac on both inputs, then on INP | cmrr_db (10 Hz) |
@@ -113,6 +117,21 @@ INN held at the buffer's level, noise at 1 kHz and 10 MHz against the sum of
 the input pair's, the folding sources' and the mirror's own densities, each
 from a run of that device alone, the offset sigma against a Pelgrom sum with
 the kit's matching constants, and the area against the sizing file.
+
+The specification's seven corners leave out crossings that lie inside its
+ranges, so the project adds two corners and three rows of its own. The
+corner ss_low_hot has ss transistors with res and cap low at 125 C and
+1.62 V, and ff_high_cold has ff transistors with res and cap high at -40 C
+and 1.98 V. The rows dc_gain_range (60 dB) and sat_margin_crossings (50 mV)
+run at both supply ends, both temperature ends and both ends of the output
+range at each of the nine corners. The row sat_margin keeps 100 mV at the
+specification's seven corners at both output ends, and sat_margin_mc holds
+100 mV over the 40 mismatch samples at tt. Every other row holds at all
+nine corners. The trim code 111 raises every current by 21 %, and
+calibration picks it only where the process is slow, so
+`tests/test_code111.py` holds the margins and the gain at the ss corners and
+their crossings with that current, emulated on the schematic until the trim
+DAC exists.
 
 Without mismatch the common-mode gain is a numerical residue, so the
 project adds the rows psrr_vdd_mc, psrr_vss_mc and cmrr_mc, which hold the
@@ -167,7 +186,8 @@ committed netlist, so a changed sizing must be followed by `make loads` and
 a commit of `doc/loads.md`.
 
 `make size` runs ALC-PSO at the seed in the make variable SEED (2 unless
-given, the seed that gave the committed sizing) with JOBS ngspice runs at a
+given, the seed whose plain-diode sizing the committed vector starts from)
+with JOBS ngspice runs at a
 time (every core unless given), and takes minutes, so no CI target calls
 it. Its particle is the lead reference's specification vector with three
 channel lengths and the core's K; the sizing problem in
