@@ -154,6 +154,7 @@ def parser():
     command.add_argument("out")
     command.add_argument("--commit", required=True, help="the short hash of the commit that the report is made at")
     command.add_argument("--limits", default="signoff/ota_fc.limits.toml")
+    command.add_argument("--config", default="signoff/ota_fc.toml", help="the sign-off configuration, for its own corners")
     command.set_defaults(run=loads)
 
     command = commands.add_parser("size", help="size ota_fc with an optimiser over ngspice batches")

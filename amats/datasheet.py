@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from amats.errors import AmatsError
-from amats.files import read_toml
+from amats.files import finite_number, read_toml
 from amats.limits import spec_rows
 from amats.loads import least, read_loads, smallest_load
 from amats.spice import corners_from_limits
@@ -209,12 +209,7 @@ def read_values(path):
         if len(record) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}:{number}: {len(record)} fields, expected {len(VALUES_HEADER)}")
         row, where, text, unit, netlist = record
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not finite")
+        value = finite_number(text, DatasheetError, f"{path}:{number}: value")
         if netlist not in NETLISTS:
             raise DatasheetError(f"{path}:{number}: netlist {netlist!r} is neither layout nor schematic")
         values.append(Value(number, row, where, value, unit, netlist))

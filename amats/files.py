@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
-# files.py               reading of the project's TOML inputs
+# files.py               reading of the project's input files
 # ------------------------------------------------------------------------------
+import math
 import tomllib
 from pathlib import Path
 
@@ -14,3 +15,14 @@ def read_toml(path, error, what):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{path}: {problem}") from problem
+
+
+def finite_number(text, error, where):
+    """A finite float from a field of a table; error names where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {text!r} is not finite")
+    return value

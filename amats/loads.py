@@ -11,6 +11,7 @@ from pathlib import Path
 
 from amats.checkseed import digest, ngspice_version
 from amats.errors import AmatsError
+from amats.files import finite_number
 from amats.limits import spec_row
 from amats.spice import corners_from_limits, run_bench
 
@@ -168,7 +169,7 @@ def report(result, inputs, commit, version, limit):
         "",
         "## 1. Load",
         "",
-        "The ac bench runs on the rc-extracted netlist at every corner of the limits and at "
+        "The ac bench runs on the rc-extracted netlist at every corner of the limits and of the sign-off configuration, and at "
         + " and ".join(crossed) + ", which move the fast PMOS corners to the lowest supply and the highest "
         "temperature of the limits. The load at OUT is set by cload. The table below gives the phase margin "
         "in degrees.",
@@ -203,18 +204,20 @@ def report(result, inputs, commit, version, limit):
     return "\n".join(lines) + "\n"
 
 
-def write_report(netlist, out, commit, limits="signoff/ota_fc.limits.toml"):
+def write_report(netlist, out, commit, limits="signoff/ota_fc.limits.toml", config="signoff/ota_fc.toml"):
     if not COMMIT.fullmatch(commit):
         raise LoadsError(f"commit {commit!r} is not a git hash in hexadecimal")
     if not Path(netlist).is_file():
         raise LoadsError(f"{netlist}: no such netlist")
     corners = corners_from_limits(limits)
-    corners += crossings(corners)
+    crossed = crossings(corners)
+    corners += [corner for corner in corners_from_limits(config) if corner.name not in {c.name for c in corners}]
+    corners += crossed
     limit = spec_row(limits, "phase_margin").minimum
     version = ngspice_version()
     result = simulate(netlist, corners)
     inputs = [("extracted netlist", str(netlist), netlist), ("schematic", "cells/ota_fc.spice", ROOT / "cells" / "ota_fc.spice"),
-              ("limits", str(limits), limits), ("ac bench", "benches/ac.sp", AC_DECK),
+              ("limits", str(limits), limits), ("configuration", str(config), config), ("ac bench", "benches/ac.sp", AC_DECK),
               ("feedback bench", "benches/feedback.sp", FEEDBACK_DECK)]
     text = report(result, inputs, commit, version, limit)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
@@ -224,7 +227,7 @@ def write_report(netlist, out, commit, limits="signoff/ota_fc.limits.toml"):
 
 def main_loads(args):
     start = time.monotonic()
-    result, held = write_report(args.netlist, args.out, args.commit, args.limits)
+    result, held = write_report(args.netlist, args.out, args.commit, args.limits, args.config)
     runs = len(result.corners) * (len(result.loads) + len(result.networks))
     words = f"from {load_text(held)}" if held is not None else "at no load that was run"
     print(f"loads: {runs} runs at {len(result.corners)} corners in {time.monotonic() - start:.0f} s; the phase margin "
@@ -269,16 +272,7 @@ def tables(path, lines):
 
 
 def numbers(path, number, cells):
-    values = []
-    for cell in cells:
-        try:
-            value = float(cell)
-        except ValueError:
-            raise LoadsError(f"{path}:{number}: {cell!r} is not a number") from None
-        if not math.isfinite(value):
-            raise LoadsError(f"{path}:{number}: {cell!r} is not finite")
-        values.append(value)
-    return values
+    return [finite_number(cell, LoadsError, f"{path}:{number}") for cell in cells]
 
 
 def by_corner(path, start, rows, corners):

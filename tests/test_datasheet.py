@@ -17,8 +17,8 @@ CONFIG = ROOT / "signoff" / "ota_fc.toml"
 LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
 
 # A copy of report.json and spec/values.csv of signoff run signoff/ota_fc.toml
-# at 96a0437, with report.json trimmed to the keys that the datasheet reads,
-# and a copy of the load and feedback report of make loads at 79d35aa, whose
+# at 2c31705, with report.json trimmed to the keys that the datasheet reads,
+# and a copy of the load and feedback report of make loads at 4090cc7, whose
 # netlists are those of the run
 RUN   = ROOT / "tests" / "cases" / "datasheet_run"
 LOADS = ROOT / "tests" / "cases" / "loads.md"

@@ -259,30 +259,20 @@ def test_bias_diodes_against_hand_calculation(constants):
     assert devices["MB7"].vdsat == pytest.approx(vcn, rel=1e-9)
 
 
-@pytest.mark.parametrize("margin", [0.08, 0.20])
-def test_source_margin_sizes_the_vcp_diode_alone(constants, margin):
-    # Less margin than the vector's 0.137 V widens MB5, more narrows it; MB7 stays
+@pytest.mark.parametrize("key, diode, other, margin", [
+    ("source_margin", "MB5", "MB7", 0.08), ("source_margin", "MB5", "MB7", 0.20),
+    ("mirror_margin", "MB7", "MB5", 0.05), ("mirror_margin", "MB7", "MB5", 0.15),
+])
+def test_margin_sizes_its_own_diode_alone(constants, key, diode, other, margin):
+    # Less margin than the vector's widens the diode, more narrows it; the other diode stays
     vector = read_vector(CASES / "vector_r8.toml")
-    base, changed = seed(vector, constants).devices, seed(with_bias(vector, source_margin=margin), constants).devices
-    if margin < vector.bias["source_margin"]:
-        assert changed["MB5"].wl > base["MB5"].wl and changed["MB5"].w > base["MB5"].w
+    base, changed = seed(vector, constants).devices, seed(with_bias(vector, **{key: margin}), constants).devices
+    if margin < vector.bias[key]:
+        assert changed[diode].wl > base[diode].wl and changed[diode].w > base[diode].w
     else:
-        assert changed["MB5"].wl < base["MB5"].wl and changed["MB5"].w < base["MB5"].w
-    assert changed["MB5"].l == base["MB5"].l
-    assert changed["MB7"].wl == base["MB7"].wl and changed["MB7"].w == base["MB7"].w
-
-
-@pytest.mark.parametrize("margin", [0.05, 0.15])
-def test_mirror_margin_sizes_the_vcn_diode_alone(constants, margin):
-    # Less margin than the vector's 0.1 V widens MB7, more narrows it; MB5 stays
-    vector = read_vector(CASES / "vector_r8.toml")
-    base, changed = seed(vector, constants).devices, seed(with_bias(vector, mirror_margin=margin), constants).devices
-    if margin < vector.bias["mirror_margin"]:
-        assert changed["MB7"].wl > base["MB7"].wl and changed["MB7"].w > base["MB7"].w
-    else:
-        assert changed["MB7"].wl < base["MB7"].wl and changed["MB7"].w < base["MB7"].w
-    assert changed["MB7"].l == base["MB7"].l
-    assert changed["MB5"].wl == base["MB5"].wl and changed["MB5"].w == base["MB5"].w
+        assert changed[diode].wl < base[diode].wl and changed[diode].w < base[diode].w
+    assert changed[diode].l == base[diode].l
+    assert changed[other].wl == base[other].wl and changed[other].w == base[other].w
 
 
 @pytest.mark.parametrize("diode, key", [("MB5", "source_margin"), ("MB7", "mirror_margin")])
