@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from amats.optimize import problem as P
-from amats.process import load_constants
+from amats.process import ConstantsError, load_constants
 from amats.seed.folded_cascode import LENGTH_KEYS, NFET, NFET_LIFTED, OVERDRIVE_KEYS, read_vector, seed, sizes_of
 from amats.sizing import Size
 from amats.spice import corners_from_limits
@@ -152,7 +152,9 @@ def test_every_size_keeps_its_floor(base, constants):
             assert size.l >= KINDS[size.kind]["min_l"] - 1e-9
             assert abs(size.finger_w / GRID - round(size.finger_w / GRID)) < 1e-6
         assert candidate.sizes["RS"].bodies == 1
-    assert kept > 150
+    # enough draws reach the floors to exercise them: 149 of 300 with the
+    # cascodes from 1.0 um
+    assert kept > 100
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
@@ -378,3 +380,45 @@ def test_shortfall_is_capped_so_failure_ranks_last(corners):
     assert far.shortfall == pytest.approx(len(corners))
     most = len(P.CONSTRAINTS) * len(corners) * len(P.EVERY_CODE)
     assert P.FAILED > most
+
+
+# ------------------------------------------------------------------------------
+# Lengths that every corner's constants fit
+# ------------------------------------------------------------------------------
+# The ff_hot table fits pfet_01v8_lvt from 1.0 um only, so a shorter PMOS
+# cascode would leave the seed check without constants there.
+
+CONSTANTS = ROOT / "data" / "sky130_square_law.toml"
+
+
+def test_common_fit_is_the_narrowest_range():
+    ranges = P.common_fit(str(CONSTANTS))
+    assert ranges["pfet_01v8_lvt"] == (1.0, 4.0)
+    assert ranges["nfet_01v8"] == (0.5, 4.0)
+
+
+@pytest.mark.parametrize("l, breached", [(1.0, False), (0.995, True), (4.0, False), (4.005, True)])
+def test_fit_breach_just_inside_and_past(l, breached):
+    sizes = {connection.name: Size(connection.name, connection.kind, 10.0, 2.0, 1) for connection in OTA_FC}
+    sizes["M7"] = Size("M7", "pfet_01v8_lvt", 10.0, l, 1)
+    sizes["MST2"] = Size("MST2", "pfet_01v8", 0.42, 20.0, 1)
+    reason = P.fit_breach(sizes, P.common_fit(str(CONSTANTS)))
+    assert bool(reason) == breached
+    if breached:
+        assert reason.startswith("M7: L of") and "every corner" in reason
+
+
+def test_short_lvt_cascode_is_rejected(base, constants):
+    values = list(V1_PARTICLE)
+    values[P.NAMES.index("l_cascode")] = 0.865
+    candidate = P.candidate_of(values, base, constants)
+    assert "fit at every corner" in candidate.rejected
+    values[P.NAMES.index("l_cascode")] = 1.0
+    assert "fit at every corner" not in P.candidate_of(values, base, constants).rejected
+
+
+def test_common_fit_of_a_garbled_file_fails(tmp_path):
+    bad = tmp_path / "constants.toml"
+    bad.write_text("corners = ['tt']\n")
+    with pytest.raises(ConstantsError):
+        P.common_fit(str(bad))

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # problem.py             the sizing problem of ota_fc
 # ------------------------------------------------------------------------------
+import functools
 import math
 import re
 from dataclasses import dataclass
@@ -8,11 +9,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from amats.errors import AmatsError
-from amats.process import ConstantsError
+from amats.process import ConstantsError, corners_in, load_constants
 from amats.seed.folded_cascode import (BIAS_KEYS, CORE_KEYS, LENGTH_KEYS, MAX_BODY_UM, NFET, NFET_LIFTED,
                                        OVERDRIVE_KEYS, PLVT, SeedError, Vector, seed, sizes_of, toml_value)
 from amats.spice import Corner, model_library
-from amats.topology import GRID, KINDS, MIN_W, OTA_FC
+from amats.topology import GRID, KINDS, MIN_W, OTA_FC, START_UP
 
 
 class ProblemError(AmatsError):
@@ -25,8 +26,9 @@ class ProblemError(AmatsError):
 # The lead reference's specification vector with the load fixed at 2 pF, three
 # channel lengths and the core's K. The seed fixes RS from the gm that the
 # input pair needs, so RS is not a dimension. Lengths start at 0.5 um, the
-# shortest that the process constants are fitted at. The trim DAC's N0 and
-# unit join the particle with the DAC.
+# shortest that the process constants are fitted at, and the cascodes' at
+# 1.0 um, because the ff_hot table fits pfet_01v8_lvt from there on. The
+# trim DAC's N0 and unit join the particle with the DAC.
 
 @dataclass(frozen=True)
 class Dimension:
@@ -45,7 +47,7 @@ PARTICLE = (
     Dimension("vout_max",  1.15, 1.55, "V"),
     Dimension("l_input",   0.50, 2.00, "um"),
     Dimension("l_source",  0.50, 4.00, "um"),
-    Dimension("l_cascode", 0.50, 2.00, "um"),
+    Dimension("l_cascode", 1.00, 2.00, "um"),
     Dimension("k",         2.0,  8.0,  ""),
 )
 NAMES  = tuple(dimension.name for dimension in PARTICLE)
@@ -166,7 +168,10 @@ def candidate_of(values, base, constants):
     except (ProblemError, SeedError, ConstantsError, ValueError, ZeroDivisionError, OverflowError) as error:
         return Candidate(particle, rejected=str(error))
     sizes = sizes_of(result)
-    reason = floor_breach(sizes)
+    try:
+        reason = floor_breach(sizes) or fit_breach(sizes, common_fit(constants.source))
+    except ConstantsError as error:
+        return Candidate(particle, vector, rejected=str(error))
     if reason:
         return Candidate(particle, vector, rejected=reason)
     area = gate_area(sizes)
@@ -189,6 +194,36 @@ def floor_breach(sizes):
     resistor = sizes["RS"]
     if resistor.bodies != 1 or resistor.l > MAX_BODY_UM:
         return f"RS: {resistor.l:.3f} um needs more than one body"
+    return ""
+
+
+@functools.lru_cache(maxsize=4)
+def common_fit(path):
+    """(shortest, longest) L of each device kind that the constants fit at every corner."""
+    ranges = {}
+    for name in corners_in(path):
+        constants = load_constants(path, name)
+        for kind in KINDS:
+            lengths = constants.device(kind).lengths
+            low, high = ranges.get(kind, (lengths[0], lengths[-1]))
+            ranges[kind] = (max(low, lengths[0]), min(high, lengths[-1]))
+    return ranges
+
+
+def fit_breach(sizes, ranges):
+    """Why the seed check could not predict a sizing: an L outside the fit of some corner.
+
+    The start-up carries no current in operation and is not predicted, so
+    its 20 um loads are left out.
+    """
+    for connection in OTA_FC:
+        if connection in START_UP:
+            continue
+        size = sizes[connection.name]
+        low, high = ranges[size.kind]
+        if not low - 1e-9 <= size.l <= high + 1e-9:
+            return (f"{connection.name}: L of {size.l:.3f} um lies outside {low}..{high} um, "
+                    f"the {size.kind} lengths that the constants fit at every corner")
     return ""
 
 
