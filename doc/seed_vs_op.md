@@ -6,7 +6,7 @@ The inputs are listed below with the first 12 hex digits of their sha256.
 
 | Input | File | sha256 |
 |---|---|---|
-| sizing | designs/ota_fc/sizing.toml | 52358bfaad8e |
+| sizing | designs/ota_fc/sizing.toml | dd84058d39c6 |
 | netlist | cells/ota_fc.spice | e34bb53d87ed |
 | constants | data/sky130_square_law.toml | 726751cea20e |
 | limits | signoff/ota_fc.limits.toml | 645bec4d68cb |
