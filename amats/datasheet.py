@@ -102,6 +102,9 @@ def read_config(path, root="."):
                 corners.setdefault(corner.name, corner)
     if not corners:
         raise DatasheetError(f"{path}: no [[corner]] entries")
+    for row in rows:
+        if unknown := [name for name in row.corners if name not in corners]:
+            raise DatasheetError(f"{path}: row {row.name} names corner {unknown[0]}, which is no [[corner]]")
 
     ports, schematic = {}, "cells/{cell}.spice"
     for source, data in parsed:
@@ -321,6 +324,8 @@ def place(config, row, value, path):
     corner, *conditions = base.split(" ")
     if corner not in [known.name for known in config.corners]:
         raise DatasheetError(f"{problem} names no corner of {config.path}")
+    if row.corners and corner not in row.corners:
+        raise DatasheetError(f"{problem} is at {corner}, which is not among the row's corners")
     for condition in conditions:
         key, equals, setting = condition.partition("=")
         if not equals or not setting or key.lower() not in row.conditions:
@@ -486,7 +491,8 @@ def render(config, run, commit, loads):
 
     # Corners
     text += heading("3. Corners")
-    text += paragraph("Every row is simulated at the corners below. Resistors and capacitors move together.")
+    text += paragraph("Every row is simulated at the corners below unless it names fewer. Resistors and "
+                      "capacitors move together.")
     text += list_table("Corners", ["Corner", "Process", "VDD (V)", "Temperature (°C)", "Resistors"],
                        [[corner.name, corner.process, f"{corner.vdd:.2f}", f"{corner.temp:g}", RESISTORS[corner.res]]
                         for corner in config.corners])
@@ -499,16 +505,21 @@ def render(config, run, commit, loads):
                       "or, when all are inside, the one nearest a bound.")
     text += paragraph("The worst value, the place where it was found and the status are the sign-off's own. A "
                       "row over mismatch samples has only its worst value, with its statistic and corner. A "
-                      "corner that a measured row was not run at reads not run. Stretch rows are marked in the "
-                      "status and gate nothing, and open marks a row on the pending list.")
+                      "corner that a measured row was not run at reads not run, and a corner that the row leaves "
+                      "out by naming its own reads not held. Stretch rows are marked in the status and gate "
+                      "nothing, and open marks a row on the pending list.")
 
     header = ["Row", "Limit", "Unit", *[corner.name for corner in config.corners], "Worst", "Status"]
     records = []
     for entry in sheet:
         record = [f"``{entry.row.name}``", limit_words(entry.row), entry.row.unit]
-        missing = "not run" if entry.by_corner else ""
-        record += [number(entry.by_corner[corner.name]) if corner.name in entry.by_corner else missing
-                   for corner in config.corners]
+        for corner in config.corners:
+            if corner.name in entry.by_corner:
+                record.append(number(entry.by_corner[corner.name]))
+            elif not entry.by_corner:
+                record.append("")
+            else:
+                record.append("not held" if entry.row.corners and corner.name not in entry.row.corners else "not run")
         worst = entry.verdict.worst
         record.append(f"{number(worst)} ({entry.verdict.where})" if worst is not None else "")
         records.append(record + [entry.verdict.status])

@@ -23,6 +23,7 @@ class Row:
     samples: int = 0
     statistic: str = "worst"
     conditions: tuple = ()
+    corners: tuple = ()
 
     def margin(self, value):
         """How far value lies inside the nearer bound; negative outside."""
@@ -65,13 +66,17 @@ def row_of(path, entry):
         raise LimitsError(f"{path}: row {name} has min {minimum} above max {maximum}")
 
     conditions = setting(path, name, entry, "at", dict, {})
+    corners = setting(path, name, entry, "corners", list, [])
+    if not all(isinstance(corner, str) and corner for corner in corners):
+        raise LimitsError(f"{path}: corners of row {name} is not a list of corner names")
     return Row(name, minimum, maximum,
                unit=setting(path, name, entry, "unit", str, ""),
                about=setting(path, name, entry, "about", str, ""),
                stretch=setting(path, name, entry, "stretch", bool, False),
                samples=setting(path, name, entry, "samples", int, 0),
                statistic=setting(path, name, entry, "statistic", str, "worst"),
-               conditions=tuple(sorted(key.lower() for key in conditions)))
+               conditions=tuple(sorted(key.lower() for key in conditions)),
+               corners=tuple(corners))
 
 
 def spec_rows(path, data):

@@ -18,12 +18,18 @@ LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
 
 # A copy of report.json and spec/values.csv of signoff run signoff/ota_fc.toml
 # at 2c31705, with report.json trimmed to the keys that the datasheet reads,
-# and a copy of the load and feedback report of make loads at 4090cc7, whose
+# and a copy of the load and feedback report of make loads at 281d05d, whose
 # netlists are those of the run
 RUN   = ROOT / "tests" / "cases" / "datasheet_run"
 LOADS = ROOT / "tests" / "cases" / "loads.md"
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs"]
+# The specification's seven corners, then the configuration's own two
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs", "ss_low_hot", "ff_high_cold"]
+
+# Case lines and figures
+REPORT  = json.loads((RUN / "report.json").read_text())
+GAIN_TT = next(line for line in (RUN / "spec" / "values.csv").read_text().splitlines() if line.startswith("dc_gain,tt,"))
+UGB     = next(entry for entry in REPORT["checks"]["spec"]["items"] if entry["name"] == "ugb")["text"].split()[0]
 
 # Rows with conditions of each kind, beside the rows of the limits file
 CONDITIONED = f'''
@@ -51,7 +57,22 @@ min   = 22.5
 max   = 27.5
 at    = {{vcm = [0.90, 1.15]}}
 unit  = "MHz"
+
+[[spec]]
+name    = "swing_held"
+max     = 0.3
+corners = ["tt", "ss_hot"]
+unit    = "V"
 '''
+
+
+def run_values(row):
+    with open(RUN / "spec" / "values.csv") as stream:
+        return {record["where"]: float(record["value"]) for record in csv.DictReader(stream) if record["row"] == row}
+
+
+def figure(row):
+    return REPORT["checks"]["spec"]["figures"][f"spec.{row}"]["value"]
 
 
 def sheet_of(config, run):
@@ -126,34 +147,56 @@ def lines_of(tmp_path, run=RUN, loads=LOADS, config=CONFIG):
 # ------------------------------------------------------------------------------
 
 def test_dc_gain_at_every_corner_is_the_run_value():
-    with open(RUN / "spec" / "values.csv") as stream:
-        expected = {record["where"]: float(record["value"]) for record in csv.DictReader(stream)
-                    if record["row"] == "dc_gain"}
     entry = sheet_of(CONFIG, RUN)["dc_gain"]
     assert list(entry.by_corner) == CORNERS
-    assert entry.by_corner == expected
-    assert entry.verdict == Verdict("met", 67.55507, "ss_cold")
+    assert entry.by_corner == run_values("dc_gain")
+    assert entry.verdict == Verdict("met", figure("dc_gain"), "ss_cold")
 
 
 def test_verdicts_of_stretch_pending_and_sample_rows():
     sheet = sheet_of(CONFIG, RUN)
-    assert sheet["gate_area"].verdict == Verdict("missed (stretch)", 2104.768, "tt")
+    assert sheet["gate_area"].verdict == Verdict("missed (stretch)", figure("gate_area"), "tt")
     assert sheet["ugb_trimmed"].verdict == Verdict("not measured, open")
-    assert sheet["offset_sigma"].verdict == Verdict("met (stretch)", 1.547447267584486, "tt, sigma of 40 samples")
-    assert sheet["cmrr_mc"].verdict == Verdict("met (stretch)", 60.430478, "tt sample 37")
+    assert sheet["offset_sigma"].verdict == Verdict("met (stretch)", figure("offset_sigma"), "tt, sigma of 40 samples")
+    assert sheet["cmrr_mc"].verdict == Verdict("met (stretch)", figure("cmrr_mc"), "tt sample 29")
     assert sheet["cmrr_mc"].by_corner == {}
+    assert sheet["sat_margin_mc"].verdict == Verdict("met", figure("sat_margin_mc"), "tt sample 30")
+    assert sheet["sat_margin_mc"].by_corner == {}
+
+
+@pytest.mark.parametrize("row, corners, where", [
+    ("dc_gain_range",        CORNERS,     "fs temp=125 vcm=1.15 vdd=1.62"),
+    ("sat_margin_crossings", CORNERS,     "fs temp=125 vcm=0.9 vdd=1.62"),
+    ("sat_margin",           CORNERS[:7], "ss_cold vcm=1.15"),
+])
+def test_rows_at_conditions_give_the_least_at_each_corner(row, corners, where):
+    least = {}
+    for place, value in run_values(row).items():
+        corner = place.split(" ")[0]
+        least[corner] = min(least.get(corner, value), value)
+    entry = sheet_of(CONFIG, RUN)[row]
+    assert list(entry.by_corner) == corners
+    assert entry.by_corner == least
+    assert entry.verdict == Verdict("met", figure(row), where)
 
 
 def test_table_lines_of_dc_gain_and_stretch_rows(tmp_path):
     lines = lines_of(tmp_path)
     start = lines.index("   * - ``dc_gain``")
-    assert lines[start + 3:start + 12] == [
-        "     - 69.73", "     - 67.555", "     - 68.183", "     - 70.037", "     - 70.036", "     - 68.853",
-        "     - 70.609", "     - 67.555 (ss_cold)", "     - met"]
+    assert lines[start + 3:start + 14] == [
+        "     - 70.196", "     - 67.672", "     - 69.183", "     - 70.302", "     - 71.132", "     - 69.41",
+        "     - 71.166", "     - 69.341", "     - 69.366", "     - 67.672 (ss_cold)", "     - met"]
     start = lines.index("   * - ``gate_area``")
-    assert lines[start + 10:start + 12] == ["     - 2104.8 (tt)", "     - missed (stretch)"]
+    assert lines[start + 12:start + 14] == ["     - 4413.7 (tt)", "     - missed (stretch)"]
     start = lines.index("   * - ``ugb_trimmed``")
-    assert lines[start + 3:start + 12] == ["     -"] * 8 + ["     - not measured, open"]
+    assert lines[start + 3:start + 14] == ["     -"] * 10 + ["     - not measured, open"]
+
+
+def test_table_lines_of_a_row_held_at_fewer_corners(tmp_path):
+    lines = lines_of(tmp_path)
+    start = lines.index("   * - ``sat_margin``")
+    assert lines[start + 9:start + 14] == [
+        "     - 110.62", "     - not held", "     - not held", "     - 106.21 (ss_cold vcm=1.15)", "     - met"]
 
 
 def test_output_names_the_run_and_the_commit(tmp_path, monkeypatch):
@@ -163,7 +206,7 @@ def test_output_names_the_run_and_the_commit(tmp_path, monkeypatch):
     assert text.startswith(".. Generated by amats datasheet from the sign-off run in tests/cases/datasheet_run.")
     assert "``signoff run signoff/ota_fc.toml`` with verdict OPEN" in words
     assert "generated at commit c0fb1a4" in words
-    assert "``cells/ota_fc.spice`` has sha256 9e8ea6a4d2ac." in words
+    assert f"``cells/ota_fc.spice`` has sha256 {REPORT['inputs']['cells/ota_fc.spice'][:12]}." in words
     assert (tmp_path / "ota_fc.rst").read_text() == text
 
 
@@ -186,23 +229,23 @@ def test_report_json_wins_where_values_csv_disagrees(tmp_path):
     run = copied_run(tmp_path)
 
     def missed(report, spec):
-        item(spec, "dc_gain").update(status="fail", text="59.5 dB (at least 60) at ss_hot; 7 values from 59.5 to 70.6")
+        item(spec, "dc_gain").update(status="fail", text="59.5 dB (at least 60) at ss_hot; 9 values from 59.5 to 71.2")
         spec["figures"]["spec.dc_gain"]["value"] = 59.5
-        item(spec, "ugb").update(text="22.5 MHz (at least 20) at tt; 7 values from 22.5 to 31.9")
+        item(spec, "ugb").update(text="22.5 MHz (at least 20) at tt; 9 values from 22.5 to 31.6")
         spec["figures"]["spec.ugb"]["value"] = 22.5
 
     edit_report(run, missed)
-    edit(run / "spec" / "values.csv", "ugb,ss_cold,21.98285,", "ugb,ss_cold,19.5,")
+    edit(run / "spec" / "values.csv", f"ugb,ss_cold,{UGB},", "ugb,ss_cold,19.5,")
     sheet = sheet_of(CONFIG, run)
     assert sheet["dc_gain"].verdict == Verdict("missed", 59.5, "ss_hot")
-    assert sheet["dc_gain"].by_corner["ss_hot"] == 68.1832
+    assert sheet["dc_gain"].by_corner["ss_hot"] == run_values("dc_gain")["ss_hot"]
     assert sheet["ugb"].verdict == Verdict("met", 22.5, "tt")
     assert sheet["ugb"].by_corner["ss_cold"] == 19.5
 
     lines = lines_of(tmp_path, run)
     start = lines.index("   * - ``ugb``")
     assert lines[start + 4] == "     - 19.5"
-    assert lines[start + 10:start + 12] == ["     - 22.5 (tt)", "     - met"]
+    assert lines[start + 12:start + 14] == ["     - 22.5 (tt)", "     - met"]
 
 
 def test_row_judged_on_the_schematic(tmp_path):
@@ -253,13 +296,13 @@ def test_report_error_is_one_line(tmp_path, capsys, spoil, words):
     (lambda report, spec: item(spec, "ugb").pop("text"), "items are not each a name"),
     (lambda report, spec: spec.update(notes="none"), "notes are not a list"),
     (lambda report, spec: spec.update(figures=[]), "figures are not a table"),
-    (lambda report, spec: spec["figures"]["spec.ugb"].update(value="21.98"), "figure spec.ugb is not a finite"),
+    (lambda report, spec: spec["figures"]["spec.ugb"].update(value=UGB), "figure spec.ugb is not a finite"),
     (lambda report, spec: spec["figures"]["spec.ugb"].update(value=float("nan")), "figure spec.ugb is not a finite"),
-    (lambda report, spec: spec["figures"]["spec.ugb"].update(value=21.9), "worst value 21.98285 and the figure 21.9"),
+    (lambda report, spec: spec["figures"]["spec.ugb"].update(value=21.9), f"worst value {UGB} and the figure 21.9"),
     (lambda report, spec: spec["figures"].pop("spec.ugb"), "row ugb is 'met' with no figure"),
     (lambda report, spec: spec["figures"].pop("spec.noise"), "row noise is 'met \\(stretch\\)' with no figure"),
-    (lambda report, spec: item(spec, "ugb").update(text="21.98285 MHz at ss_cold"), "no worst value in"),
-    (lambda report, spec: item(spec, "ugb").update(text="21.98285 kHz (at least 20) at ss_cold"), "no worst value"),
+    (lambda report, spec: item(spec, "ugb").update(text=f"{UGB} MHz at ss_cold"), "no worst value in"),
+    (lambda report, spec: item(spec, "ugb").update(text=f"{UGB} kHz (at least 20) at ss_cold"), "no worst value"),
     (lambda report, spec: item(spec, "ugb_trimmed").update(status="pass"), "'met, open' with no figure"),
     (lambda report, spec: report.pop("verdict"), "verdict None"),
     (lambda report, spec: report["inputs"].update({"cells/ota_fc.spice": "9e8ea6a4"}), "sha256"),
@@ -315,6 +358,18 @@ def test_corner_that_a_measured_row_was_not_run_at(tmp_path):
     assert lines[start + 3:start + 5] == ["     - 0.2", "     - not run"]
 
 
+def test_corner_that_a_row_is_not_held_at(tmp_path):
+    config, run = synthetic_run(tmp_path, [("swing_held", "tt", 0.2, "V")])
+    lines = lines_of(tmp_path, run, config=config)
+    start = lines.index("   * - ``swing_held``")
+    assert lines[start + 3:start + 6] == ["     - 0.2", "     - not held", "     - not run"]
+
+
+def test_value_at_a_corner_that_the_row_is_not_held_at_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="is at ss_cold, which is not among the row's corners"):
+        sheet_of(*synthetic_run(tmp_path, [("swing_held", "tt", 0.2, "V"), ("swing_held", "ss_cold", 0.2, "V")]))
+
+
 # ------------------------------------------------------------------------------
 # Mismatch samples
 # ------------------------------------------------------------------------------
@@ -358,10 +413,10 @@ def test_missing_folder_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, words", [
     ("row,where,value,unit,netlist", "row,corner,value,unit,netlist", "header"),
-    ("dc_gain,tt,69.73035,", "dc_gain,tt,69.73035 dB,", "not a number"),
-    ("dc_gain,tt,69.73035,", "dc_gain,tt,nan,", "not finite"),
-    ("dc_gain,tt,69.73035,dB,layout", "dc_gain,tt,69.73035,dB", "4 fields"),
-    ("dc_gain,tt,69.73035,dB,layout", "dc_gain,tt,69.73035,dB,configured", "netlist"),
+    (GAIN_TT, GAIN_TT.replace(",dB,", " dB,dB,"), "not a number"),
+    (GAIN_TT, "dc_gain,tt,nan,dB,layout", "not finite"),
+    (GAIN_TT, GAIN_TT.removesuffix(",layout"), "4 fields"),
+    (GAIN_TT, GAIN_TT.replace(",layout", ",configured"), "netlist"),
 ])
 def test_garbled_values_fail(tmp_path, old, new, words):
     run = copied_run(tmp_path)
@@ -376,7 +431,10 @@ def test_garbled_values_fail(tmp_path, old, new, words):
     ("dc_gain,tt,", "dc_gain,tt vcm=0.9,", "no condition of the row"),
     ("sat_margin,tt vcm=0.9,", "sat_margin,tt vdd=1.7,", "no condition of the row"),
     ("sat_margin,tt vcm=0.9,", "sat_margin,tt vcm,", "no condition of the row"),
-    ("dc_gain,tt,69.73035,dB,", "dc_gain,tt,69.73035,mV,", "unit 'mV'"),
+    ("sat_margin,tt vcm=0.9,", "sat_margin,ss_low_hot vcm=0.9,", "not among the row's corners"),
+    ("dc_gain_range,tt temp=-40 vcm=0.9 vdd=1.62,", "dc_gain_range,tt temp=-40 vcm=0.9 load=1p,",
+     "no condition of the row"),
+    (GAIN_TT, GAIN_TT.replace(",dB,", ",mV,"), "unit 'mV'"),
 ])
 def test_value_that_fits_no_row_or_corner_fails(tmp_path, old, new, words):
     run = copied_run(tmp_path)
@@ -414,6 +472,8 @@ def test_run_without_the_schematic_input_fails(tmp_path):
     ('include = "signoff/ota_fc.limits.toml"\n[[spec]]\nname = "dc_gain"\nmin = 50\n', "row dc_gain is given twice"),
     ("[[spec]\n", "ota_fc.toml"),
     ('[[spec]]\nname = "gain"\nmin = 60\n', "no \\[\\[corner\\]\\] entries"),
+    ('include = "signoff/ota_fc.limits.toml"\n[[spec]]\nname = "gain"\nmin = 60\ncorners = ["tt", "tt_warm"]\n',
+     "row gain names corner tt_warm, which is no"),
 ])
 def test_garbled_configuration_fails(tmp_path, text, words):
     config = tmp_path / "ota_fc.toml"
@@ -427,24 +487,29 @@ def test_garbled_configuration_fails(tmp_path, text, words):
 # ------------------------------------------------------------------------------
 
 def loads_with(tmp_path, old, new):
+    text = LOADS.read_text()
+    assert text.count(old) == 1
     path = tmp_path / "loads.md"
-    path.write_text(LOADS.read_text().replace(old, new))
+    path.write_text(text.replace(old, new))
     return path
 
 
 def test_load_note_and_its_table(tmp_path):
     lines = lines_of(tmp_path)
     words = " ".join(lines)
-    assert "from ``amats loads`` at commit 79d35aa, run on the rc-extracted netlist with sha256 f229df205684" in words
+    assert ("from ``amats loads`` at commit 281d05d, run on the rc-extracted netlist with sha256 910d9855e55d at "
+            "every corner above and at ff_hot vdd=1.62 and fs temp=125 vdd=1.62.") in words
     assert "holds 60 deg at every corner from a load of 1.75 pF at OUT" in words
     start = lines.index(".. list-table:: Phase margin by load")
-    assert lines[start + 6:start + 9] == ["   * - 0.5", "     - 32.55", "     - ff_hot"]
-    assert lines[start + 12:start + 15] == ["   * - 1.5", "     - 57.97", "     - ff_hot vdd=1.62"]
+    assert lines[start + 6:start + 9] == ["   * - 0.5", "     - 32.44", "     - ff_hot"]
+    assert lines[start + 12:start + 15] == ["   * - 1.5", "     - 57.43", "     - ff_hot vdd=1.62"]
 
 
+@pytest.mark.parametrize("start", ["| tt | 37.20 | 51.77 | 60.32 |", "| ss_low_hot | 34.07 | 49.02 | 57.99 |"])
 @pytest.mark.parametrize("edge, held", [("60.00", "1.75 pF"), ("59.99", "2 pF")])
-def test_load_note_just_at_and_past_the_limit(tmp_path, edge, held):
-    loads = loads_with(tmp_path, "| tt | 39.61 | 54.14 | 62.49 | 65.42 |", f"| tt | 39.61 | 54.14 | 62.49 | {edge} |")
+def test_load_note_just_at_and_past_the_limit(tmp_path, start, edge, held):
+    line = next(line for line in LOADS.read_text().splitlines() if line.startswith(start))
+    loads = loads_with(tmp_path, line, f"{start} {edge} | {line.split(' | ')[-1]}")
     assert f"from a load of {held} at OUT" in " ".join(lines_of(tmp_path, loads=loads))
 
 
@@ -454,27 +519,28 @@ def test_feedback_note_and_its_table(tmp_path):
     assert ("Of these networks, *capacitive* holds 60 deg and 60 dB at every corner, and *10 MOhm, feed-forward* "
             "and *1 MOhm, feed-forward* hold the phase margin with less loop gain.") in words
     start = lines.index("   * - 50 kOhm")
-    assert lines[start + 6:start + 8] == ["     - 53.38 (ff_hot)", "     - 24.65 (ss_cold)"]
+    assert lines[start + 6:start + 8] == ["     - 52.98 (ff_hot)", "     - 24.66 (ss_cold)"]
 
 
 def test_feedback_note_when_no_network_holds(tmp_path):
-    loads = loads_with(tmp_path, "| ss_cold | 61.45 |", "| ss_cold | 59.99 |")
+    loads = loads_with(tmp_path, "| ss_cold | 61.59 |", "| ss_cold | 59.99 |")
     assert "Of these networks, none holds 60 deg and 60 dB at every corner, and *capacitive*, *10 MOhm" in \
         " ".join(lines_of(tmp_path, loads=loads))
 
 
 def test_loads_of_another_schematic_fail(tmp_path):
-    loads = loads_with(tmp_path, "| schematic | cells/ota_fc.spice | 9e8ea6a4d2ac |",
+    loads = loads_with(tmp_path, "| schematic | cells/ota_fc.spice | e34bb53d87ed |",
                        "| schematic | cells/ota_fc.spice | 19b81c7fac78 |")
     with pytest.raises(DatasheetError, match="made from cells/ota_fc.spice with sha256 19b81c7fac78.*run make loads"):
         lines_of(tmp_path, loads=loads)
 
 
-def test_loads_without_a_corner_fail(tmp_path):
+@pytest.mark.parametrize("corner", ["sf", "ss_low_hot"])
+def test_loads_without_a_corner_fail(tmp_path, corner):
     text = LOADS.read_text()
     loads = tmp_path / "loads.md"
-    loads.write_text("\n".join(line for line in text.splitlines() if not line.startswith("| sf |")) + "\n")
-    with pytest.raises(DatasheetError, match="corner sf of .* was not run"):
+    loads.write_text("\n".join(line for line in text.splitlines() if not line.startswith(f"| {corner} |")) + "\n")
+    with pytest.raises(DatasheetError, match=f"corner {corner} of .* was not run"):
         lines_of(tmp_path, loads=loads)
 
 
@@ -482,4 +548,4 @@ def test_missing_or_garbled_loads_fail(tmp_path):
     with pytest.raises(LoadsError, match="no such file"):
         lines_of(tmp_path, loads=tmp_path / "absent.md")
     with pytest.raises(LoadsError, match="not a number"):
-        lines_of(tmp_path, loads=loads_with(tmp_path, "| tt | 39.61 |", "| tt | 39.61 deg |"))
+        lines_of(tmp_path, loads=loads_with(tmp_path, "| tt | 37.20 |", "| tt | 37.20 deg |"))

@@ -50,6 +50,19 @@ def test_bad_or_no_bound_fails(tmp_path, bounds):
         spec_row(path, "row")
 
 
+def test_corners_of_a_row(tmp_path):
+    path = limits_file(tmp_path, ("named", 'min = 60\ncorners = ["tt", "fs"]'), ("every", "min = 60"))
+    assert spec_row(path, "named").corners == ("tt", "fs")
+    assert spec_row(path, "every").corners == ()
+
+
+@pytest.mark.parametrize("corners", ['"tt"', '["tt", 3]', '["tt", ""]'])
+def test_garbled_corners_fail(tmp_path, corners):
+    path = limits_file(tmp_path, ("row", f"min = 60\ncorners = {corners}"))
+    with pytest.raises(LimitsError, match="corners of row row"):
+        spec_row(path, "row")
+
+
 # ------------------------------------------------------------------------------
 # Rows and files
 # ------------------------------------------------------------------------------

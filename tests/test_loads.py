@@ -14,6 +14,7 @@ from amats.spice import corners_from_limits
 
 ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
+CONFIG = ROOT / "signoff" / "ota_fc.toml"
 REPORT = ROOT / "doc" / "loads.md"
 CASE   = ROOT / "tests" / "cases" / "loads.md"
 
@@ -160,11 +161,13 @@ def test_garbled_report_fails(tmp_path, corners, old, new, words):
         L.read_loads(path)
 
 
-def test_committed_report_follows_the_committed_netlist(corners):
+def test_committed_report_follows_the_committed_netlist():
     # A changed sizing must be followed by make loads and a commit of the report
     loads = L.read_loads(REPORT)
+    limits = corners_from_limits(LIMITS)
+    own = [corner for corner in corners_from_limits(CONFIG) if corner.name not in [known.name for known in limits]]
     assert loads.inputs["schematic"] == ("cells/ota_fc.spice", digest(ROOT / "cells" / "ota_fc.spice"))
-    assert loads.corners == [corner.name for corner in corners]
+    assert loads.corners == [corner.name for corner in limits + own + L.crossings(limits)]
     assert loads.loads == list(L.LOADS_PF)
     assert [network[0] for network in loads.networks] == [network.name for network in L.NETWORKS]
 
