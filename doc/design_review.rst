@@ -941,3 +941,75 @@ named. The code-111 figures are emulated on the schematic by
        50 mV at the crossings; the gain holds 60 dB everywhere. The
        least crossing margin is MRP2's 59.9 mV at fs, 125 C, 1.62 V.
      - ``sat_margin``, ``sat_margin_crossings`` and ``dc_gain_range``.
+
+11. Sign-off run of v2
+======================
+
+``signoff run signoff/ota_fc.toml`` was run on the v2 design at 2c31705,
+on the rc-extracted layout (242 um by 94 um). It ends SIGNOFF OPEN. Lock,
+rebuilt, DRC, LVS, extraction and the four faults pass, and the
+specification check is open only on the two trim rows, whose bench comes
+with the trim DAC. The binding rows and the project's range rows are given
+below with their worst figure and where it stands.
+
+.. list-table:: Rows of the v2 design after extraction
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - dc_gain
+     - 60 dB
+     - 67.67 dB
+     - ss_cold
+   * - ugb
+     - 20 MHz
+     - 21.68 MHz
+     - ss_cold (22.46 MHz at ss_hot)
+   * - phase_margin
+     - 60 deg
+     - 63.85 deg
+     - ff_hot
+   * - slew_rise
+     - 10 V/us
+     - 11.50 V/us
+     - ss_cold
+   * - slew_fall
+     - 10 V/us
+     - 10.45 V/us
+     - ss_cold
+   * - supply_current
+     - 250 uA
+     - 224.43 uA
+     - ff_hot
+   * - dc_gain_range
+     - 60 dB
+     - 60.56 dB
+     - fs, 125 C, 1.62 V, 1.15 V out
+   * - sat_margin
+     - 100 mV
+     - 106.21 mV
+     - ss_cold, 1.15 V out (M5)
+   * - sat_margin_crossings
+     - 50 mV
+     - 59.94 mV
+     - fs, 125 C, 1.62 V (the core diode MRP2)
+   * - sat_margin_mc
+     - 100 mV
+     - 132.87 mV
+     - tt, sample 30
+   * - startup
+     - 5 %
+     - 0.058 %
+     - ss_hot
+   * - startup_release
+     - 0.1 V
+     - 0.0041 V
+     - ff_high_cold
+
+The stretch rows gave 1.45 mV of offset sigma, 98.3 uVrms of noise at
+ss_hot, 80.7 dB, 67.7 dB and 76.6 dB of PSRR of VDD, PSRR of VSS and CMRR,
+and 77.1 dB, 60.9 dB and 62.1 dB over the 40 mismatch samples. The sum of
+W x L is 4,413.7 um2 against the stretch row's 500 um2 and stays listed.

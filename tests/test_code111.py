@@ -89,7 +89,7 @@ def code111(tmp_path_factory):
         _, devices, gain = at_code_111(corner, tmp_path_factory.mktemp("code111"))
         return least_margin(devices), gain
 
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(one, cases))
     return [(corner, need, margin, gain) for (corner, need), (margin, gain) in zip(cases, results)]
 
