@@ -17,7 +17,7 @@ CONFIG = ROOT / "signoff" / "ota_fc.toml"
 LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
 
 # A copy of report.json and spec/values.csv of signoff run signoff/ota_fc.toml
-# at 2c31705, with report.json trimmed to the keys that the datasheet reads,
+# at c417489, with report.json trimmed to the keys that the datasheet reads,
 # and a copy of the load and feedback report of make loads at 281d05d, whose
 # netlists are those of the run
 RUN   = ROOT / "tests" / "cases" / "datasheet_run"
