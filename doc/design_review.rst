@@ -797,7 +797,7 @@ change that answers it (wide-swing cascode biases, the crossings kept as
 rows, step 3b of the plan) was reviewed again before it was built. Their
 findings X1 to X4, Q1 to Q3, P1 to P4 and P6 are tracked below against
 the v2 design. The figures after the fix come from the sign-off run of
-the v2 design on the rc-extracted layout (section 11) unless a test is
+the v2 design on the rc-extracted layout (section 12) unless a test is
 named. The code-111 figures are emulated on the schematic by
 ``tests/test_code111.py``, which adds 21 % of MB0's own current into VBN.
 
@@ -816,13 +816,13 @@ named. The code-111 figures are emulated on the schematic by
        MB5 (2.615 um long) fixed about 0.30 V on M5 at every corner.
      - high
      - MB5 is a pfet_01v8_lvt of M7's length (1.0 um), sized by the seed
-       for M5's Vdsat plus 158 mV of square-law margin; M4 and M5 are
-       2 um long and M6 and M7 1.45 times the W/L of the sized design.
-       The same cases now give 60.59 dB and 60.56 dB, with M7 at
-       75.7 mV at ff.
+       for M5's Vdsat plus 135 mV of square-law margin; M4 and M5 are
+       2.5 um long and M6 and M7 1.9 times the W/L of the sized design.
+       The same cases now give 62.32 dB and 62.44 dB, with M7 at
+       92.2 mV at ff.
      - ``dc_gain_range`` and ``sat_margin_crossings`` at
        ``vdd = [1.62, 1.98]``, ``temp = [-40, 125]``,
-       ``vcm = [0.90, 1.15]`` at all nine corners.
+       ``vcm = [0.90, 1.15]`` at all ten corners.
    * - X2
      - VCN from the diode MB7 (3.5 um long, 0.55 V of Vdsat) moved from
        0.94 V to 1.21 V over the passive crossings: M10 85.4 mV at ff,
@@ -832,8 +832,8 @@ named. The code-111 figures are emulated on the schematic by
        100 mV, and its leg MB6 is a pfet_01v8 copy of the VBP diode's
        finger (15 fingers), so the VCN current follows the folding
        sources. The corners ff_high_cold and ss_low_hot are added. M10
-       now keeps 107.1 mV at ff, -40 C, res high, 1.98 V and 0.90 V,
-       and the least margin at ss, 125 C, res low, 1.62 V is 93.4 mV
+       now keeps 106.5 mV at ff, -40 C, res high, 1.98 V and 0.90 V,
+       and the least margin at ss, 125 C, res low, 1.62 V is 93.0 mV
        (M8); MB6 is no longer the least device anywhere.
      - Every row at ff_high_cold and ss_low_hot.
    * - X3
@@ -844,12 +844,12 @@ named. The code-111 figures are emulated on the schematic by
      - high
      - X1 and X2, and the margin is held at the codes that a part is
        ever in. At the ss corners with code 111 the least margin is
-       113.6 mV (M5, ss_cold, 1.15 V out) and 108.6 mV (M7, ss_hot,
-       1.15 V out), and the gain at least 63.4 dB. At the fast corners,
+       110.4 mV (M5, ss_cold, 1.15 V out) and 115.7 mV (M8, ss_hot,
+       1.15 V out), and the gain at least 64.6 dB. At the fast corners,
        where calibration never picks code 111, the emulation gives M7
-       52.9 mV and 48.4 mV at ff and fs, 125 C, 1.62 V (58.7 dB and
-       58.5 dB), and 267.3 uA at ff_hot; the trim step holds the
-       calibrated code there.
+       71.9 mV and 68.0 mV at ff and fs, 125 C, 1.62 V (60.98 dB and
+       60.94 dB), MB6 139.2 mV at ss, 125 C, res low, and 267.5 uA at
+       ff_hot; the trim step holds the calibrated code there.
      - ``tests/test_code111.py`` (the ss corners at both output ends,
        100 mV, and their crossings, 50 mV, with 60 dB of gain). The op
        bench at the calibrated code comes with the trim DAC.
@@ -876,9 +876,9 @@ named. The code-111 figures are emulated on the schematic by
      - The startup bench holds vgp at VDD and vgn at VSS through each
        ramp and releases them over 1 us; a core that conducts at release
        gives no figures. Without MST1 the core stays dead 0.2 ms after
-       release at tt, ss_cold, ff_cold and sf (100 %). At ss_hot, ff_hot
-       and fs leakage starts it within 20 us, and at tt within about
-       0.2 ms on the schematic, so the read time must stay at 0.2 ms.
+       release at tt, ss_cold, ff_cold and sf (100 % on the schematic).
+       At ss_hot, ff_hot and fs leakage starts it within 20 us, and at
+       tt within about 0.2 ms, so the read time must stay at 0.2 ms.
      - The [[fault]] entry ``startup_removed`` against spec:startup,
        ``tests/test_benches.py::test_sized_core_needs_its_start_up`` and
        ``test_startup_bench_sees_a_dead_core``.
@@ -888,7 +888,7 @@ named. The code-111 figures are emulated on the schematic by
        patched design's. The datasheet decided verdicts of its own.
      - medium
      - The patch cuts M9 in the sizing and the netlist, and its header
-       gives the patched schematic's gain (40.48 dB at tt, 37.42 dB at
+       gives the patched schematic's gain (40.31 dB at tt, 37.31 dB at
        ss_hot). The datasheet takes every verdict and worst value from
        report.json. The batch decks' equality with the benches is left
        to the sizer's issue.
@@ -901,10 +901,10 @@ named. The code-111 figures are emulated on the schematic by
      - high
      - Not built. Each cascode gate comes from one diode whose current
        one mirror device sets (MB4 for VCP, MB6 for VCN). Over the 40
-       mismatch samples at tt VCP lies between 1.034 V and 1.095 V
-       (sigma 13.0 mV) and VCN between 1.033 V and 1.161 V (sigma
-       23.6 mV), read from each sample's op log, and the least margin
-       is 132.9 mV.
+       mismatch samples at tt VCP lies between 1.082 V and 1.124 V
+       (sigma 11.5 mV) and VCN between 1.041 V and 1.129 V (sigma
+       18.0 mV), read from each sample's op log, and the least margin
+       is 125.1 mV.
      - ``sat_margin_mc`` (100 mV over the 40 samples at tt) and
        ``tests/test_seed.py`` on the diodes' lengths and margins.
    * - P2
@@ -932,7 +932,7 @@ named. The code-111 figures are emulated on the schematic by
        unchanged, because their time goes into the operating point or a
        narrower sweep moved UGB.
      - The specification check's time on 2 cores, before and after, in
-       section 11.
+       section 12.
    * - P6
      - 100 mV at every crossing took M4 to M7 widened by 1,329 um2 and
        still left M3 at 97.4 mV and MRP2 at 60.8 mV.
@@ -942,14 +942,101 @@ named. The code-111 figures are emulated on the schematic by
        least crossing margin is MRP2's 59.9 mV at fs, 125 C, 1.62 V.
      - ``sat_margin``, ``sat_margin_crossings`` and ``dc_gain_range``.
 
-11. Sign-off run of v2
+11. Review of the v2 change
+===========================
+
+The v2 design at 4090cc7 (PMOS cascodes 1.0 um long at 1.45 times the
+sized design's W/L, folding sources 2 um long) was given to one fresh
+reviewer with the requirements and the plan. It simulated 405 points on
+the schematic and 133 on the extracted netlist over every process with
+res and cap nominal, low and high, at both supply, temperature and output
+ends, with and without code 111. Its failing cases are below.
+
+.. list-table:: Findings on the v2 change
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - pytest failed on the datasheet's stored run and the loads report,
+       both from the design before v2.
+     - high
+     - The datasheet case and ``doc/loads.md`` come from the v2 design's
+       own runs; the loads report runs the configuration's corners too.
+     - ``tests/test_datasheet.py`` and
+       ``tests/test_loads.py::test_committed_report_follows_the_committed_netlist``.
+   * - Y2
+     - Gain 58.53 dB (extracted) at fs with res and cap low, 125 C,
+       1.62 V and 1.15 V out, with M7 at 51.6 mV: the diode's VSD5 grows
+       with the current that res low and the slow NMOS core give.
+     - high
+     - M4 and M5 are 2.5 um long and M6 and M7 1.3 times wider, with MB5
+       retuned; the case is kept as the corner fs_low_hot, where the
+       gain now reads 60.87 dB and the phase margin 60.36 deg.
+     - Every row at fs_low_hot, with the range rows' ``at``.
+   * - Y3
+     - Over 40 mismatch samples at ff_hot M8 fell to 61.2 mV and the
+       supply current reached 259.4 uA; VCP and VCN were shown only in
+       the logs.
+     - medium
+     - Not fixed in this step, and the spread was not traced to its
+       devices here. The reviewer proposes larger units of the core
+       mirror (now 1 um wide) and a larger MB7. The specification holds
+       mismatch at tt, where sat_margin_mc holds. Listed as
+       ``plan:miss:mismatch_ff_hot``.
+     - ``sat_margin_mc`` at tt; the listed miss.
+   * - Y4
+     - UGB at code 100 is 21.69 MHz at ss_cold, under the trim step's
+       22 MHz guard, which the plan states at ss_hot; slew_fall had 4.5 %
+       of room.
+     - medium
+     - Not fixed in this step; the trim step sizes the code-100 current.
+       After Y2, UGB reads 20.77 MHz at ss_cold and 21.63 MHz at ss_hot,
+       and slew_fall 10.24 V/us. Listed as ``plan:miss:ugb_guard_code_100``.
+     - ``ugb`` and ``slew_fall`` at every corner; the listed miss.
+   * - Y5
+     - The code-111 test ran 4 ngspice processes at once and chose its
+       cases by process name only; ff with res high is nearly as slow.
+     - low
+     - The pool is 2. On the design it reviewed, ff with res high passed
+       with code 111 (M7 86.1 mV, 61.48 dB, extracted); it is not yet a
+       case of the test, because calibration there picks a code near 100.
+     - ``tests/test_code111.py``.
+   * - Y6
+     - The cascode-width patch applied only with fuzz, and its header's
+       figures came from an older netlist.
+     - low
+     - Every fault patch was made again by ``git diff`` on the final
+       sizing, and the header figures come from ``signoff sim
+       --schematic`` on the patched design.
+     - The sign-off's faults check.
+   * - Y7
+     - Pending rows and the review table still gave the sized design's
+       figures and no X1 to P6.
+     - low
+     - Rows and section 10 updated.
+     - ``signoff/pending``.
+   * - Y8
+     - The seed lengthens MB7 off the cascode's length when the diode
+       would be narrower than 0.42 um, which the base vector and a share
+       of the sizer's candidates reach.
+     - low
+     - Not fixed in this step; the committed MB7 is at M9's length.
+       Listed as ``plan:miss:vcn_diode_length``.
+     - ``tests/test_seed.py`` on the committed vector.
+
+12. Sign-off run of v2
 ======================
 
-``signoff run signoff/ota_fc.toml`` was run on the v2 design at 2c31705,
-on the rc-extracted layout (242 um by 94 um). It ends SIGNOFF OPEN. Lock,
+``signoff run signoff/ota_fc.toml`` was run on the v2 design at c417489,
+on the rc-extracted layout (258 um by 101 um). It ends SIGNOFF OPEN. Lock,
 rebuilt, DRC, LVS, extraction and the four faults pass, and the
 specification check is open only on the two trim rows, whose bench comes
-with the trim DAC. The binding rows and the project's range rows are given
+with the trim DAC. The binding rows and the project's rows are given
 below with their worst figure and where it stands.
 
 .. list-table:: Rows of the v2 design after extraction
@@ -962,54 +1049,54 @@ below with their worst figure and where it stands.
      - Where
    * - dc_gain
      - 60 dB
-     - 67.67 dB
+     - 67.52 dB
      - ss_cold
    * - ugb
      - 20 MHz
-     - 21.68 MHz
-     - ss_cold (22.46 MHz at ss_hot)
+     - 20.77 MHz
+     - ss_cold (21.63 MHz at ss_hot)
    * - phase_margin
      - 60 deg
-     - 63.85 deg
-     - ff_hot
+     - 60.36 deg
+     - fs_low_hot
    * - slew_rise
      - 10 V/us
-     - 11.50 V/us
+     - 10.99 V/us
      - ss_cold
    * - slew_fall
      - 10 V/us
-     - 10.45 V/us
+     - 10.24 V/us
      - ss_cold
    * - supply_current
      - 250 uA
-     - 224.43 uA
+     - 224.78 uA
      - ff_hot
    * - dc_gain_range
      - 60 dB
-     - 60.56 dB
-     - fs, 125 C, 1.62 V, 1.15 V out
+     - 60.87 dB
+     - fs_low_hot, 125 C, 1.62 V, 1.15 V out
    * - sat_margin
      - 100 mV
-     - 106.21 mV
+     - 103.74 mV
      - ss_cold, 1.15 V out (M5)
    * - sat_margin_crossings
      - 50 mV
-     - 59.94 mV
+     - 59.93 mV
      - fs, 125 C, 1.62 V (the core diode MRP2)
    * - sat_margin_mc
      - 100 mV
-     - 132.87 mV
-     - tt, sample 30
+     - 125.11 mV
+     - tt, sample 21
    * - startup
      - 5 %
-     - 0.058 %
-     - ss_hot
+     - 0.047 %
+     - ff_hot
    * - startup_release
      - 0.1 V
      - 0.0041 V
      - ff_high_cold
 
-The stretch rows gave 1.45 mV of offset sigma, 98.3 uVrms of noise at
-ss_hot, 80.7 dB, 67.7 dB and 76.6 dB of PSRR of VDD, PSRR of VSS and CMRR,
-and 77.1 dB, 60.9 dB and 62.1 dB over the 40 mismatch samples. The sum of
-W x L is 4,413.7 um2 against the stretch row's 500 um2 and stays listed.
+The stretch rows gave 1.31 mV of offset sigma, 98.3 uVrms of noise at
+ss_hot, 79.8 dB, 67.4 dB and 79.2 dB of PSRR of VDD, PSRR of VSS and CMRR,
+and 75.3 dB, 61.9 dB and 62.3 dB over the 40 mismatch samples. The sum of
+W x L is 6,452.4 um2 against the stretch row's 500 um2 and stays listed.

@@ -6,7 +6,7 @@ The inputs are listed below with the first 12 hex digits of their sha256.
 
 | Input | File | sha256 |
 |---|---|---|
-| sizing | designs/ota_fc/sizing.toml | f54d0c6f732b |
+| sizing | designs/ota_fc/sizing.toml | 8089bc9793fb |
 | netlist | cells/ota_fc.spice | 4b91c355708d |
 | constants | data/sky130_square_law.toml | 726751cea20e |
 | limits | signoff/ota_fc.limits.toml | 645bec4d68cb |
