@@ -119,15 +119,17 @@ from a run of that device alone, the offset sigma against a Pelgrom sum with
 the kit's matching constants, and the area against the sizing file.
 
 The specification's seven corners leave out crossings that lie inside its
-ranges, so the project adds two corners and three rows of its own. The
-corner ss_low_hot has ss transistors with res and cap low at 125 C and
-1.62 V, and ff_high_cold has ff transistors with res and cap high at -40 C
-and 1.98 V. The rows dc_gain_range (60 dB) and sat_margin_crossings (50 mV)
-run at both supply ends, both temperature ends and both ends of the output
-range at each of the nine corners. The row sat_margin keeps 100 mV at the
+ranges, so the project adds three corners of its own. The corner
+ss_low_hot has ss transistors with res and cap low at 125 C and 1.62 V,
+ff_high_cold has ff transistors with res and cap high at -40 C and 1.98 V,
+and fs_low_hot has fs transistors with res and cap low at 125 C and
+1.62 V, where the PMOS stack carries the most current in the least room.
+The rows dc_gain_range (60 dB) and sat_margin_crossings (50 mV) run at
+both supply ends, both temperature ends and both ends of the output range
+at each of the ten corners. The row sat_margin keeps 100 mV at the
 specification's seven corners at both output ends, and sat_margin_mc holds
 100 mV over the 40 mismatch samples at tt. Every other row holds at all
-nine corners. The trim code 111 raises every current by 21 %, and
+ten corners. The trim code 111 raises every current by 21 %, and
 calibration picks it only where the process is slow, so
 `tests/test_code111.py` holds the margins and the gain at the ss corners and
 their crossings with that current, emulated on the schematic until the trim
