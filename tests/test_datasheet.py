@@ -2,7 +2,9 @@
 # test_datasheet.py      datasheet of ota_fc from a sign-off run
 # ------------------------------------------------------------------------------
 import csv
+import itertools
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -18,13 +20,13 @@ LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
 
 # A copy of report.json and spec/values.csv of signoff run signoff/ota_fc.toml
 # at c417489, with report.json trimmed to the keys that the datasheet reads,
-# and a copy of the load and feedback report of make loads at 281d05d, whose
+# and a copy of the load and feedback report of make loads at e551d83, whose
 # netlists are those of the run
 RUN   = ROOT / "tests" / "cases" / "datasheet_run"
 LOADS = ROOT / "tests" / "cases" / "loads.md"
 
-# The specification's seven corners, then the configuration's own two
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs", "ss_low_hot", "ff_high_cold"]
+# The specification's seven corners, then the configuration's own three
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs", "ss_low_hot", "fs_low_hot", "ff_high_cold"]
 
 # Case lines and figures
 REPORT  = json.loads((RUN / "report.json").read_text())
@@ -158,14 +160,14 @@ def test_verdicts_of_stretch_pending_and_sample_rows():
     assert sheet["gate_area"].verdict == Verdict("missed (stretch)", figure("gate_area"), "tt")
     assert sheet["ugb_trimmed"].verdict == Verdict("not measured, open")
     assert sheet["offset_sigma"].verdict == Verdict("met (stretch)", figure("offset_sigma"), "tt, sigma of 40 samples")
-    assert sheet["cmrr_mc"].verdict == Verdict("met (stretch)", figure("cmrr_mc"), "tt sample 29")
+    assert sheet["cmrr_mc"].verdict == Verdict("met (stretch)", figure("cmrr_mc"), "tt sample 28")
     assert sheet["cmrr_mc"].by_corner == {}
-    assert sheet["sat_margin_mc"].verdict == Verdict("met", figure("sat_margin_mc"), "tt sample 30")
+    assert sheet["sat_margin_mc"].verdict == Verdict("met", figure("sat_margin_mc"), "tt sample 21")
     assert sheet["sat_margin_mc"].by_corner == {}
 
 
 @pytest.mark.parametrize("row, corners, where", [
-    ("dc_gain_range",        CORNERS,     "fs temp=125 vcm=1.15 vdd=1.62"),
+    ("dc_gain_range",        CORNERS,     "fs_low_hot temp=125 vcm=1.15 vdd=1.62"),
     ("sat_margin_crossings", CORNERS,     "fs temp=125 vcm=0.9 vdd=1.62"),
     ("sat_margin",           CORNERS[:7], "ss_cold vcm=1.15"),
 ])
@@ -183,20 +185,21 @@ def test_rows_at_conditions_give_the_least_at_each_corner(row, corners, where):
 def test_table_lines_of_dc_gain_and_stretch_rows(tmp_path):
     lines = lines_of(tmp_path)
     start = lines.index("   * - ``dc_gain``")
-    assert lines[start + 3:start + 14] == [
-        "     - 70.196", "     - 67.672", "     - 69.183", "     - 70.302", "     - 71.132", "     - 69.41",
-        "     - 71.166", "     - 69.341", "     - 69.366", "     - 67.672 (ss_cold)", "     - met"]
+    assert lines[start + 3:start + 15] == [
+        "     - 70.093", "     - 67.518", "     - 69.217", "     - 70.12", "     - 71.125", "     - 69.301",
+        "     - 71.078", "     - 69.391", "     - 69.912", "     - 69.269", "     - 67.518 (ss_cold)", "     - met"]
     start = lines.index("   * - ``gate_area``")
-    assert lines[start + 12:start + 14] == ["     - 4413.7 (tt)", "     - missed (stretch)"]
+    assert lines[start + 13:start + 15] == ["     - 6452.4 (tt)", "     - missed (stretch)"]
     start = lines.index("   * - ``ugb_trimmed``")
-    assert lines[start + 3:start + 14] == ["     -"] * 10 + ["     - not measured, open"]
+    assert lines[start + 3:start + 15] == ["     -"] * 11 + ["     - not measured, open"]
 
 
 def test_table_lines_of_a_row_held_at_fewer_corners(tmp_path):
     lines = lines_of(tmp_path)
     start = lines.index("   * - ``sat_margin``")
-    assert lines[start + 9:start + 14] == [
-        "     - 110.62", "     - not held", "     - not held", "     - 106.21 (ss_cold vcm=1.15)", "     - met"]
+    assert lines[start + 9:start + 15] == [
+        "     - 110.64", "     - not held", "     - not held", "     - not held", "     - 103.74 (ss_cold vcm=1.15)",
+        "     - met"]
 
 
 def test_output_names_the_run_and_the_commit(tmp_path, monkeypatch):
@@ -229,9 +232,9 @@ def test_report_json_wins_where_values_csv_disagrees(tmp_path):
     run = copied_run(tmp_path)
 
     def missed(report, spec):
-        item(spec, "dc_gain").update(status="fail", text="59.5 dB (at least 60) at ss_hot; 9 values from 59.5 to 71.2")
+        item(spec, "dc_gain").update(status="fail", text="59.5 dB (at least 60) at ss_hot; 10 values from 59.5 to 71.1")
         spec["figures"]["spec.dc_gain"]["value"] = 59.5
-        item(spec, "ugb").update(text="22.5 MHz (at least 20) at tt; 9 values from 22.5 to 31.6")
+        item(spec, "ugb").update(text="22.5 MHz (at least 20) at tt; 10 values from 22.5 to 30.5")
         spec["figures"]["spec.ugb"]["value"] = 22.5
 
     edit_report(run, missed)
@@ -245,7 +248,7 @@ def test_report_json_wins_where_values_csv_disagrees(tmp_path):
     lines = lines_of(tmp_path, run)
     start = lines.index("   * - ``ugb``")
     assert lines[start + 4] == "     - 19.5"
-    assert lines[start + 12:start + 14] == ["     - 22.5 (tt)", "     - met"]
+    assert lines[start + 13:start + 15] == ["     - 22.5 (tt)", "     - met"]
 
 
 def test_row_judged_on_the_schematic(tmp_path):
@@ -486,31 +489,62 @@ def test_garbled_configuration_fails(tmp_path, text, words):
 # Application notes
 # ------------------------------------------------------------------------------
 
+LOADS_TEXT = LOADS.read_text()
+
+
 def loads_with(tmp_path, old, new):
-    text = LOADS.read_text()
-    assert text.count(old) == 1
+    assert LOADS_TEXT.count(old) == 1
     path = tmp_path / "loads.md"
-    path.write_text(text.replace(old, new))
+    path.write_text(LOADS_TEXT.replace(old, new))
     return path
+
+
+def case_table(words):
+    """Column names and rows by corner of the table that follows the line holding words in the loads case."""
+    lines = LOADS_TEXT.splitlines()
+    start = next(index for index, line in enumerate(lines) if words in line) + 2
+    header, _, *rows = [line.strip("| ").split(" | ") for line in itertools.takewhile(
+        lambda line: line.startswith("|"), lines[start:])]
+    return header[1:], {row[0]: row[1:] for row in rows}
+
+
+def least_text(table, column):
+    """The least figure of a column as the case writes it, and its first corner."""
+    corner = min(table, key=lambda name: float(table[name][column]))
+    return table[corner][column], corner
 
 
 def test_load_note_and_its_table(tmp_path):
     lines = lines_of(tmp_path)
     words = " ".join(lines)
-    assert ("from ``amats loads`` at commit 281d05d, run on the rc-extracted netlist with sha256 910d9855e55d at "
+    commit = re.search(r"`amats loads` at commit (\w+)", LOADS_TEXT).group(1)
+    extracted = re.search(r"\| extracted netlist \| \S+ \| (\w+) \|", LOADS_TEXT).group(1)
+    held = re.search(r"holds 60 deg at every corner from (\S+ pF) up\.", LOADS_TEXT).group(1)
+    assert (f"from ``amats loads`` at commit {commit}, run on the rc-extracted netlist with sha256 {extracted} at "
             "every corner above and at ff_hot vdd=1.62 and fs temp=125 vdd=1.62.") in words
-    assert "holds 60 deg at every corner from a load of 1.75 pF at OUT" in words
-    start = lines.index(".. list-table:: Phase margin by load")
-    assert lines[start + 6:start + 9] == ["   * - 0.5", "     - 32.44", "     - ff_hot"]
-    assert lines[start + 12:start + 15] == ["   * - 1.5", "     - 57.43", "     - ff_hot vdd=1.62"]
+    assert f"holds 60 deg at every corner from a load of {held} at OUT" in words
+
+    loads, margins = case_table("The table below gives the phase margin in degrees.")
+    start = lines.index(".. list-table:: Phase margin by load") + 6
+    for index, load in enumerate(loads):
+        value, corner = least_text(margins, index)
+        assert lines[start + 3 * index:start + 3 * index + 3] == [
+            f"   * - {load.removesuffix(' pF')}", f"     - {value}", f"     - {corner}"]
 
 
-@pytest.mark.parametrize("start", ["| tt | 37.20 | 51.77 | 60.32 |", "| ss_low_hot | 34.07 | 49.02 | 57.99 |"])
-@pytest.mark.parametrize("edge, held", [("60.00", "1.75 pF"), ("59.99", "2 pF")])
-def test_load_note_just_at_and_past_the_limit(tmp_path, start, edge, held):
-    line = next(line for line in LOADS.read_text().splitlines() if line.startswith(start))
-    loads = loads_with(tmp_path, line, f"{start} {edge} | {line.split(' | ')[-1]}")
-    assert f"from a load of {held} at OUT" in " ".join(lines_of(tmp_path, loads=loads))
+# The case holds 60 deg from 2 pF, its heaviest load, so a margin just under
+# the limit there leaves no load held
+@pytest.mark.parametrize("corner", ["tt", "ss_low_hot"])
+@pytest.mark.parametrize("edge, words", [
+    ("60.00", "holds 60 deg at every corner from a load of 2 pF at OUT"),
+    ("59.99", "falls under 60 deg at some corner at every load that was run"),
+])
+def test_load_note_just_at_and_past_the_limit(tmp_path, corner, edge, words):
+    _, margins = case_table("The table below gives the phase margin in degrees.")
+    figures = margins[corner]
+    loads = loads_with(tmp_path, f"| {corner} | {' | '.join(figures)} |",
+                       f"| {corner} | {' | '.join(figures[:-1])} | {edge} |")
+    assert words in " ".join(lines_of(tmp_path, loads=loads))
 
 
 def test_feedback_note_and_its_table(tmp_path):
@@ -518,18 +552,23 @@ def test_feedback_note_and_its_table(tmp_path):
     words = " ".join(lines)
     assert ("Of these networks, *capacitive* holds 60 deg and 60 dB at every corner, and *10 MOhm, feed-forward* "
             "and *1 MOhm, feed-forward* hold the phase margin with less loop gain.") in words
+    networks, margins = case_table("The phase margin in degrees is given below.")
+    _, gains = case_table("The loop gain at 10 Hz in dB is given below.")
+    column = networks.index("50 kOhm")
     start = lines.index("   * - 50 kOhm")
-    assert lines[start + 6:start + 8] == ["     - 52.98 (ff_hot)", "     - 24.66 (ss_cold)"]
+    assert lines[start + 6:start + 8] == [
+        "     - {} ({})".format(*least_text(margins, column)), "     - {} ({})".format(*least_text(gains, column))]
 
 
 def test_feedback_note_when_no_network_holds(tmp_path):
-    loads = loads_with(tmp_path, "| ss_cold | 61.59 |", "| ss_cold | 59.99 |")
+    loads = loads_with(tmp_path, "| ss_cold | 61.43 |", "| ss_cold | 59.99 |")
     assert "Of these networks, none holds 60 deg and 60 dB at every corner, and *capacitive*, *10 MOhm" in \
         " ".join(lines_of(tmp_path, loads=loads))
 
 
 def test_loads_of_another_schematic_fail(tmp_path):
-    loads = loads_with(tmp_path, "| schematic | cells/ota_fc.spice | e34bb53d87ed |",
+    sha = REPORT["inputs"]["cells/ota_fc.spice"][:12]
+    loads = loads_with(tmp_path, f"| schematic | cells/ota_fc.spice | {sha} |",
                        "| schematic | cells/ota_fc.spice | 19b81c7fac78 |")
     with pytest.raises(DatasheetError, match="made from cells/ota_fc.spice with sha256 19b81c7fac78.*run make loads"):
         lines_of(tmp_path, loads=loads)
@@ -548,4 +587,4 @@ def test_missing_or_garbled_loads_fail(tmp_path):
     with pytest.raises(LoadsError, match="no such file"):
         lines_of(tmp_path, loads=tmp_path / "absent.md")
     with pytest.raises(LoadsError, match="not a number"):
-        lines_of(tmp_path, loads=loads_with(tmp_path, "| tt | 37.20 |", "| tt | 37.20 deg |"))
+        lines_of(tmp_path, loads=loads_with(tmp_path, "| tt | 34.83 |", "| tt | 34.83 deg |"))
