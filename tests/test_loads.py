@@ -16,7 +16,6 @@ ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
 CONFIG = ROOT / "signoff" / "ota_fc.toml"
 REPORT = ROOT / "doc" / "loads.md"
-CASE   = ROOT / "tests" / "cases" / "loads.md"
 
 
 @pytest.fixture(scope="module")
