@@ -263,19 +263,6 @@ def test_row_judged_on_the_schematic(tmp_path):
     assert sheet_of(CONFIG, run)["dc_gain"].verdict == Verdict("met on the schematic", 68.1, "ss_hot")
 
 
-@pytest.mark.parametrize("change, words", [
-    (lambda report, spec: spec["items"].remove(item(spec, "phase_margin")), "row phase_margin has no item"),
-    (lambda report, spec: spec["notes"].pop(1), "stretch row gate_area has no notes"),
-    (lambda report, spec: spec["notes"].append(spec["notes"][1]), "stretch row gate_area has 2 notes"),
-    (lambda report, spec: report["checks"].pop("spec"), "no spec check"),
-])
-def test_row_absent_from_report_fails(tmp_path, change, words):
-    run = copied_run(tmp_path)
-    edit_report(run, change)
-    with pytest.raises(DatasheetError, match=words):
-        entries(read_config(CONFIG, ROOT), read_run(run))
-
-
 @pytest.mark.parametrize("spoil, words", [
     (lambda path: path.unlink(), "no such file"),
     (lambda path: path.write_text(path.read_text()[:-40]), "not JSON"),
@@ -294,6 +281,10 @@ def test_report_error_is_one_line(tmp_path, capsys, spoil, words):
 
 
 @pytest.mark.parametrize("change, words", [
+    (lambda report, spec: spec["items"].remove(item(spec, "phase_margin")), "row phase_margin has no item"),
+    (lambda report, spec: spec["notes"].pop(1), "stretch row gate_area has no notes"),
+    (lambda report, spec: spec["notes"].append(spec["notes"][1]), "stretch row gate_area has 2 notes"),
+    (lambda report, spec: report["checks"].pop("spec"), "no spec check"),
     (lambda report, spec: spec.update(items={}), "items are not each a name"),
     (lambda report, spec: item(spec, "ugb").update(status="passed"), "items are not each a name"),
     (lambda report, spec: item(spec, "ugb").pop("text"), "items are not each a name"),
