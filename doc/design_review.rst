@@ -1100,3 +1100,9 @@ The stretch rows gave 1.31 mV of offset sigma, 98.3 uVrms of noise at
 ss_hot, 79.8 dB, 67.4 dB and 79.2 dB of PSRR of VDD, PSRR of VSS and CMRR,
 and 75.3 dB, 61.9 dB and 62.3 dB over the 40 mismatch samples. The sum of
 W x L is 6,452.4 um2 against the stretch row's 500 um2 and stays listed.
+
+Held to 2 cores with ``taskset -c 6,7 signoff run signoff/ota_fc.toml
+--only spec``, the specification check took 1,305 s at e551d83 (ten
+corners, the range rows at eight settings each, the faster slew deck),
+against 691 s at 38ddda2 (seven corners, the slew deck that stopped at
+5 us). Both ran while other work used the machine's other six cores.

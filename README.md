@@ -37,9 +37,11 @@ Python packages into it with pip, and builds the netlist and layout.
 | `make test` | pytest, the rail check (`make rails`), then `signoff run signoff/ota_fc.toml` |
 
 From a new clone, run as a new user would, `make ota` took 26.6 min on
-2 cores in the review of the sized design. The sign-off alone (`signoff run signoff/ota_fc.toml -j 2`, with the
-build in place) took 11.3 min at 96a0437, 601 s of it in the specification
-check.
+2 cores in the review of the sized design. On the v2 design the
+specification check alone took 1,305 s held to 2 cores (`taskset -c 6,7
+signoff run signoff/ota_fc.toml --only spec` at e551d83, ten corners and
+the range rows), against 691 s for the sized design's seven corners at
+38ddda2 run the same way.
 
 CI runs `bash .ci/run`, which calls `make test` and prints the sign-off
 verdict and `signoff/pending`. Every make target runs Python and the `amats`
