@@ -211,7 +211,8 @@ def write_report(netlist, out, commit, limits="signoff/ota_fc.limits.toml", conf
         raise LoadsError(f"{netlist}: no such netlist")
     corners = corners_from_limits(limits)
     crossed = crossings(corners)
-    corners += [corner for corner in corners_from_limits(config) if corner.name not in {c.name for c in corners}]
+    known = {corner.name for corner in corners}
+    corners += [corner for corner in corners_from_limits(config) if corner.name not in known]
     corners += crossed
     limit = spec_row(limits, "phase_margin").minimum
     version = ngspice_version()
