@@ -8,8 +8,7 @@ SIZING := designs/ota_fc/sizing.toml
 TABLE  := build/signoff/ota_fc/spec/table.md
 
 # ALC-PSO at seed 2 gave the plain-diode sizing that the committed vector
-# starts from; at seeds 1 and 3 it found no feasible sizing in its budget
-# (doc/compare.md)
+# starts from (at e055134, before stage one held the crossings)
 SEED  ?= 2
 JOBS  ?= $(shell nproc)
 
