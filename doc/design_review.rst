@@ -1193,3 +1193,104 @@ the box and from the initial swarms of the sizing runs.
        and ``make compare`` runs none.
      - ``tests/test_optimisers.py`` (the budget and batch sizes of every
        optimiser with challengers) and ``tests/test_compare.py``.
+
+14. Review of a proposed wider search box
+=========================================
+
+No cold-started run reached the sizer's guarded table, so a change was
+proposed and given to a fresh reviewer with only the requirements, the plan
+and the proposal (probe figures at 0686b50). It would have fitted
+pfet_01v8_lvt at 0.75 um at every corner, split the particle's three lengths
+into five (input pair, PMOS sources with the tail, NMOS mirror, PMOS cascode
+from 0.75 um, NMOS cascode from 0.5 um), and let stage one's slew rows reject
+only an estimate under 7.7 V/us, the bench rows' guarded 11 V/us times the
+least ratio of estimate to bench on the test's four candidates. The review
+was made by reading, with no simulation. Its findings showed that the change
+would not reach a feasible sizing, so it was not built; its findings stand
+as the cases that a later change must meet.
+
+.. list-table:: Findings on the proposed box and their fixes
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At fs_low_hot a shorter PMOS cascode buys phase margin with gain at
+       1.15 V out. On v2 no length meets both: 63.18 deg at 1.0 um,
+       60.48 dB at 0.9 um and 59.37 dB at 0.8 um, under the unguarded
+       60 dB. The seed puts M6 and M7 at the weak-inversion bound of gm
+       (711.6 uS at 26.7 uA), so their width adds capacitance at f1 and
+       f2 without gm.
+     - high
+     - Before any change of the box, a hand variant must meet both rows,
+       for example narrower cascodes at 1.0 um or an EKV sizing of the
+       PMOS stack.
+     - Not built. The probe of every row of the guarded table on v2
+       variants (plan:miss:sizer_table_v2).
+   * - R2
+     - An NMOS cascode under about 1.0 um leaves the VCN diode MB7
+       narrower than 0.42 um at its length, so the seed lengthens it off
+       M9's length, which reopens X2; 50 fF at s8 and s9 moved the
+       phase margin by only +0.65 and -0.72 deg.
+     - high
+     - Keep the NMOS cascode's floor near 1.0 um, or reject candidates
+       whose diode leaves the cascode's length.
+     - Not built; plan:miss:vcn_diode_length holds the present case.
+   * - R3
+     - A screen at 7.7 V/us passes candidates whose bench slew lies
+       between about 7.4 and 14 V/us, which is how 304 of 348 stage-one
+       passes failed before, and at sf, fs, ss_low_hot, ff_high_cold and
+       the held corners the estimate is the only slew check.
+     - high
+     - Keep the estimate's row where no bench runs, and send a band of
+       estimates to one slew transient at ss_cold before stage two.
+     - Not built; plan:miss:slew_estimate_rejects and
+       ``tests/test_slew_estimate.py`` hold the present false rejection.
+   * - R4
+     - The least ratio of 0.70 comes from four candidates; the estimate's
+       own fit gave 0.67 to 1.04 over 33, and the spread comes from the
+       two edges, which differ by up to 33 % on the bench and under 1 %
+       in the estimate.
+     - medium
+     - Model each edge (the starved branch carries I4 - I3) and refit on
+       30 or more candidates of the box in use.
+     - Not built.
+   * - R5
+     - The proposed groups leave v2 outside the box and give the core's
+       unit device no length; a core unit at 0.75 um would raise its
+       lambda about twofold (hand estimate) and move the core with supply
+       and temperature.
+     - medium
+     - Group the core NMOS with the input pair, the tail, VBN sinks and
+       unit with the mirror (at least 1 um), MB5 with the PMOS cascode
+       and MB7 with the NMOS cascode.
+     - Not built.
+   * - R6
+     - pfet_01v8_lvt at 0.75 um comes near a VT of 0 V at ff_hot (about
+       0.05 V, hand estimate from the 0.5 um and 1.0 um fits at the other
+       corners), where the fit at 0.5 um is refused already.
+     - medium
+     - The fit fails below a stated VT or slope factor.
+     - Not built.
+   * - R7
+     - Supply current, slew, noise and UGB bind whatever the lengths: v2
+       needs 20.8 uA of supply current at ff_hot per V/us of falling slew
+       at ss_cold against 20.45 allowed by the guards, and misses noise
+       (96.45 against 95 uVrms) and UGB (21.96 against 22 MHz).
+     - medium
+     - Show one probe point that meets all seven rows that v2 misses, or
+       make the core's leg ratios dimensions of the particle.
+     - Not built; plan:miss:sizer_table_v2.
+   * - R8
+     - The particle would grow from 10 to 12 dimensions (14 with the trim
+       DAC's N0 and unit) on the same 1,010 evaluations, and the proposal
+       put seed 13's miss at fs_low_hot where it was at ss_cold
+       (44.35 deg).
+     - medium
+     - State each seed's cause, and score the old and new problems on
+       the same seeds and both coefficient pairs.
+     - ``make compare`` scores the present problem.
