@@ -197,7 +197,8 @@ a commit of `doc/loads.md`.
 `make size` runs ALC-PSO at the seed in the make variable SEED (2 unless
 given, the seed whose plain-diode sizing the committed vector starts from)
 with JOBS ngspice runs at a time (every core unless given), and takes
-minutes, so no CI target calls it. Its particle is the lead reference's
+43 minutes with JOBS=2 on two cores of their own (SEED 2, at 0686b50), so no
+CI target calls it. Its particle is the lead reference's
 specification vector with three channel lengths and the core's K, in a box
 whose SR, UGB, VIC(min), VOUT(min) and VOUT(max) edges come from the
 specification's rows and ranges. The sizing problem in
