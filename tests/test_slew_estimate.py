@@ -30,23 +30,27 @@ def candidates():
     return [P.candidate_of([entry[name] for name in P.NAMES], base, constants) for entry in entries]
 
 
-@pytest.fixture(scope="module")
-def readings(tmp_path_factory):
+def estimate_and_bench(sizes, netlist):
+    """Stage one's estimate and the slew bench's rise and fall at ss_cold, in V/us."""
     corner = next(corner for corner in corners_from_limits(ROOT / "signoff" / "ota_fc.limits.toml")
                   if corner.name == "ss_cold")
     caps = {net: value * 1e-15 for net, value in P.WIRING_FF.items()}
+    point = batch.evaluate([sizes], corner, "op", caps=caps)[0]
+    assert not isinstance(point, batch.Failed), point
+    estimate = P.slew_estimate(point["devices"], P.output_load_pf(sizes))
+    netlist.write_text(batch.literal_netlist(sizes, caps))
+    bench = run_bench(ROOT / "benches" / "slew.sp", corner, netlist)
+    return estimate, (bench["sr_rise_vus"], bench["sr_fall_vus"])
+
+
+@pytest.fixture(scope="module")
+def readings(tmp_path_factory):
     folder = tmp_path_factory.mktemp("slew")
 
     def one(indexed):
         index, candidate = indexed
         assert not candidate.rejected, candidate.rejected
-        point = batch.evaluate([candidate.sizes], corner, "op", caps=caps)[0]
-        assert not isinstance(point, batch.Failed), point
-        estimate = P.slew_estimate(point["devices"], P.output_load_pf(candidate.sizes))
-        netlist = folder / f"candidate_{index}.spice"
-        netlist.write_text(batch.literal_netlist(candidate.sizes, caps))
-        bench = run_bench(ROOT / "benches" / "slew.sp", corner, netlist)
-        return estimate, (bench["sr_rise_vus"], bench["sr_fall_vus"])
+        return estimate_and_bench(candidate.sizes, folder / f"candidate_{index}.spice")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, enumerate(candidates())))
@@ -77,17 +81,7 @@ ROWS       = {row.name: row for row in P.CONSTRAINTS}
 
 @pytest.fixture(scope="module")
 def wider_tail(tmp_path_factory):
-    corner = next(corner for corner in corners_from_limits(ROOT / "signoff" / "ota_fc.limits.toml")
-                  if corner.name == "ss_cold")
-    caps = {net: value * 1e-15 for net, value in P.WIRING_FF.items()}
-    sizes = read_sizing(WIDER_TAIL)
-    point = batch.evaluate([sizes], corner, "op", caps=caps)[0]
-    assert not isinstance(point, batch.Failed), point
-    estimate = P.slew_estimate(point["devices"], P.output_load_pf(sizes))
-    netlist = tmp_path_factory.mktemp("wider_tail") / "ota_fc.spice"
-    netlist.write_text(batch.literal_netlist(sizes, caps))
-    bench = run_bench(ROOT / "benches" / "slew.sp", corner, netlist)
-    return estimate, (bench["sr_rise_vus"], bench["sr_fall_vus"])
+    return estimate_and_bench(read_sizing(WIDER_TAIL), tmp_path_factory.mktemp("wider_tail") / "ota_fc.spice")
 
 
 def test_wider_tail_meets_the_guarded_bench_rows(wider_tail):
