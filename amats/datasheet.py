@@ -440,9 +440,9 @@ def application_notes(config, run, schematic, loads):
         text += paragraph(f"The phase margin falls under {margin_limit:g} deg at some corner at every load that "
                           "was run. The table below gives the least phase margin over the corners at each load.")
     else:
-        text += paragraph(f"The phase margin holds {margin_limit:g} deg at every corner from a load of {held:g} pF "
-                          "at OUT. The table below gives the least phase margin over the corners at each load "
-                          "that was run.")
+        text += paragraph(f"With INP driven from an ideal voltage source, the phase margin holds {margin_limit:g} "
+                          f"deg at every corner from a load of {held:g} pF at OUT. The table below gives the least "
+                          "phase margin over the corners at each load that was run.")
     records = []
     for index, load in enumerate(loads.loads):
         value, corner = least({name: values[index] for name, values in loads.margins.items()})
@@ -499,10 +499,12 @@ def render(config, run, commit, loads):
 
     # Performance
     text += heading("4. Performance")
-    text += paragraph("The table below gives the value of every row at every corner. A row that is held at "
-                      "several conditions gives the worst of them at each corner. That is the least value for "
-                      "a minimum, the greatest for a maximum, and for a window the value farthest outside it "
-                      "or, when all are inside, the one nearest a bound.")
+    text += paragraph("The table below gives the value of every row at every corner, each measured with INP "
+                      "driven from an ideal voltage source. A resistance in series with INP lowers the phase "
+                      "margin. With 1 kOhm it falls below 60 deg at fs_low_hot, and at ff_hot with INP at 1.15 V. "
+                      "A row that is held at several conditions gives the worst of them at each corner. That is "
+                      "the least value for a minimum, the greatest for a maximum, and for a window the value "
+                      "farthest outside it or, when all are inside, the one nearest a bound.")
     text += paragraph("The worst value, the place where it was found and the status are the sign-off's own. A "
                       "row over mismatch samples has only its worst value, with its statistic and corner. A "
                       "corner that a measured row was not run at reads not run, and a corner that the row leaves "

@@ -178,7 +178,8 @@ def report(result, inputs, commit, version, limit):
         "|---|" + "---|" * len(result.loads),
         *[f"| {name} | " + " | ".join(f"{value:.2f}" for value in result.margins[name]) + " |" for name in corners],
         "",
-        (f"The phase margin holds {limit:g} deg at every corner from {load_text(held)} up."
+        (f"With INP driven from an ideal voltage source, the phase margin holds {limit:g} deg at every corner "
+         f"from {load_text(held)} up."
          if held is not None else
          f"The phase margin falls under {limit:g} deg at some corner at every load that was run."),
         "",

@@ -194,6 +194,14 @@ def test_table_lines_of_dc_gain_and_stretch_rows(tmp_path):
     assert lines[start + 3:start + 15] == ["     -"] * 11 + ["     - not measured, open"]
 
 
+def test_performance_names_the_source_at_inp(tmp_path):
+    lines = lines_of(tmp_path)
+    start = lines.index("4. Performance")
+    words = " ".join(lines[start:lines.index(".. list-table:: Performance by corner")])
+    assert "every row at every corner, each measured with INP driven from an ideal voltage source." in words
+    assert "With 1 kOhm it falls below 60 deg at fs_low_hot, and at ff_hot with INP at 1.15 V." in words
+
+
 def test_table_lines_of_a_row_held_at_fewer_corners(tmp_path):
     lines = lines_of(tmp_path)
     start = lines.index("   * - ``sat_margin``")
@@ -513,7 +521,8 @@ def test_load_note_and_its_table(tmp_path):
     held = re.search(r"holds 60 deg at every corner from (\S+ pF) up\.", LOADS_TEXT).group(1)
     assert (f"from ``amats loads`` at commit {commit}, run on the rc-extracted netlist with sha256 {extracted} at "
             "every corner above and at ff_hot vdd=1.62 and fs temp=125 vdd=1.62.") in words
-    assert f"holds 60 deg at every corner from a load of {held} at OUT" in words
+    assert (f"With INP driven from an ideal voltage source, the phase margin holds 60 deg at every corner from a "
+            f"load of {held} at OUT") in words
 
     loads, margins = case_table("The table below gives the phase margin in degrees.")
     start = lines.index(".. list-table:: Phase margin by load") + 6

@@ -125,7 +125,8 @@ def test_report_reads_back(tmp_path, corners):
     assert loads.networks[0] == ("capacitive", "1 GOhm", "1 pF", "1 GOhm", "1 pF", "2 pF")
     assert loads.networks[-1] == ("50 kOhm", "50 kOhm", "none", "50 kOhm", "none", "2 pF")
     assert loads.feedback_gain["1 MOhm"]["tt"] == 61.5
-    assert "holds 60 deg at every corner from 2 pF up" in (tmp_path / "loads.md").read_text()
+    assert ("With INP driven from an ideal voltage source, the phase margin holds 60 deg at every corner from 2 pF up"
+            in (tmp_path / "loads.md").read_text())
 
 
 def test_report_of_no_load_held(tmp_path, corners):

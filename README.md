@@ -95,9 +95,12 @@ results in place. Such a run is not a sign-off.
 ## 4. Benches
 
 Each bench is a plain ngspice deck under `benches/`, or a command, named in
-`signoff/ota_fc.toml`. Every deck loads OUT with 2 pF and takes VDD and VCM
-from the corner. The figures are those of the power-up setting, since the
-block has no trim yet. The benches are listed below.
+`signoff/ota_fc.toml`. Every deck loads OUT with 2 pF, drives INP from an
+ideal voltage source and takes VDD and VCM from the corner. A resistance in
+series with INP lowers the phase margin. With 1 kOhm it falls below 60 deg
+at fs_low_hot, and at ff_hot with INP at 1.15 V. The figures are those of
+the power-up setting, since the block has no trim yet. The benches are
+listed below.
 
 | Bench | Circuit | Figures |
 |---|---|---|

@@ -32,7 +32,7 @@ The ac bench runs on the rc-extracted netlist at every corner of the limits and 
 | ff_hot vdd=1.62 | 30.40 | 45.13 | 54.35 | 57.75 | 60.59 |
 | fs temp=125 vdd=1.62 | 30.95 | 45.74 | 54.93 | 58.30 | 61.11 |
 
-The phase margin holds 60 deg at every corner from 2 pF up.
+With INP driven from an ideal voltage source, the phase margin holds 60 deg at every corner from 2 pF up.
 
 ## 2. Feedback
 
