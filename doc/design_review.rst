@@ -277,8 +277,9 @@ miss.
        it as a shorted device, so the schematic has no dummies. Magic still
        warns twice per device (54 warnings), for any transistor whose drain
        and source are one node.
-     - The dummy tests of ``tests/test_layout_primitives.py``, and the
-       pending row ``plan:miss:dummy_warnings``.
+     - The dummy tests of ``tests/test_layout_primitives.py``. The
+       warnings follow from the plan's shorted dummies and gate nothing,
+       so no pending row holds them.
    * - V4
      - Sign-off extracted capacitance only. About 7.5 Ohm of rail between
        M4 and M5 gave roughly 0.4 mV input-referred at 50 uA (a hand
